@@ -10,7 +10,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ls_atten ls_switch ls_holdcap ls_clkgen ls_clkdrv ls_ota ls_bias ls_testgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every bench of the main configuration, in its order
+BENCHES = $(shell python3 -c 'import tomllib; \
+  print(" ".join(b["name"] for b in tomllib.load(open("signoff/letsample.toml", "rb"))["bench"]))')
+
+.PHONY: all netlist sim test pytest signoff pending clean
 .NOTPARALLEL:
 
 all: netlist
@@ -26,6 +31,27 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; rm -f $@; exit 1; }
+
+# The main job: every bench at the typical corner, then the table of results.
+sim: netlist
+	signoff sim signoff/letsample.toml $(BENCHES) --corner tt
+	@cat build/signoff/letsample.sim.*/spec/table.md
+
+# The tests: pytest, then the whole sign-off of each configuration, then the open items.
+test: netlist
+	$(MAKE) pytest
+	$(MAKE) signoff
+	$(MAKE) pending
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""letsample: measurement code for the sampling front end's benches (product code)."""

@@ -1,0 +1,170 @@
+"""letsample's measurements on simulated waveforms.
+
+Times are in seconds and voltages in volts on the way in; results are in mV and ns, as the
+specification's rows are. "Hold begins" when the main switch's gate phi_m crosses vdd/2 falling;
+the ADC reads `out` 40 ns later (the ADC instant).
+"""
+
+import math
+
+import numpy as np
+
+ADC_DELAY = 40e-9          # the ADC instant, after hold begins
+PED_LEAD = 1e-9            # the pedestal's reference: att 1 ns before hold begins
+
+
+class MeasureError(Exception):
+    """A measurement that can't be taken on the waveform it was given."""
+
+
+def crossings(t, v, level, edge, min_gap=10e-9):
+    """Times at which v crosses `level` on a 'fall' or 'rise', linearly interpolated.
+
+    A crossing closer than `min_gap` to the last one of the same edge is ringing, not a new edge,
+    and is dropped.
+    """
+    if edge not in ("fall", "rise"):
+        raise ValueError(f"edge must be 'fall' or 'rise', not {edge!r}")
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(v, dtype=float) - level
+    if edge == "fall":
+        idx = np.nonzero((d[:-1] > 0) & (d[1:] <= 0))[0]
+    else:
+        idx = np.nonzero((d[:-1] < 0) & (d[1:] >= 0))[0]
+    times = []
+    for i in idx:
+        t_cross = t[i] + (t[i + 1] - t[i]) * d[i] / (d[i] - d[i + 1])
+        if times and t_cross - times[-1] < min_gap:
+            continue
+        times.append(float(t_cross))
+    return times
+
+
+def value_at(t, v, when):
+    """v at the time `when`, linearly interpolated; a time outside the record is an error."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"{when * 1e9:.3f} ns lies outside the record "
+                           f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    return float(np.interp(when, t, v))
+
+
+def hold_starts(t, phi_m, vdd):
+    """The instants at which hold begins: phi_m falling through vdd/2."""
+    starts = crossings(t, phi_m, vdd / 2.0, "fall")
+    if not starts:
+        raise MeasureError("phi_m never falls through vdd/2: no hold begins in the record")
+    return starts
+
+
+def hold_ends(t, phi_m, vdd):
+    """The instants at which track begins again: phi_m rising through vdd/2."""
+    return crossings(t, phi_m, vdd / 2.0, "rise")
+
+
+def hold_lengths(t, phi_m, vdd):
+    """(start, length) of each hold; a hold still open at the record's end runs to that end."""
+    starts = hold_starts(t, phi_m, vdd)
+    ends = hold_ends(t, phi_m, vdd)
+    result = []
+    for s in starts:
+        later = [e for e in ends if e > s]
+        end = later[0] if later else float(t[-1])
+        result.append((s, end - s))
+    return result
+
+
+def adc_samples(t, out, starts):
+    """`out` at each ADC instant, for the holds that begin at `starts`."""
+    return [value_at(t, out, s + ADC_DELAY) for s in starts]
+
+
+def pedestals_mv(t, att, out, starts):
+    """Pedestal of each hold: out at the ADC instant less att 1 ns before hold begins, in mV."""
+    return [1e3 * (value_at(t, out, s + ADC_DELAY) - value_at(t, att, s - PED_LEAD))
+            for s in starts]
+
+
+def function_errors_mv(t, rail, out, starts):
+    """Each held sample at the ADC instant less half the rail at its sampling edge, in mV."""
+    return [1e3 * (value_at(t, out, s + ADC_DELAY) - 0.5 * value_at(t, rail, s))
+            for s in starts]
+
+
+def long_holds(t, phi_m, vdd, at_least):
+    """Starts of the holds that last at least `at_least` seconds (stretched holds)."""
+    return [s for s, length in hold_lengths(t, phi_m, vdd) if length >= at_least]
+
+
+def droop_mv(t, out, start, span=1e-6):
+    """Droop of one stretched hold: out `span` after the ADC instant less out at it, in mV."""
+    return 1e3 * (value_at(t, out, start + ADC_DELAY + span) - value_at(t, out, start + ADC_DELAY))
+
+
+def settle_error_mv(t, out, start, final_at=100e-9):
+    """out at the ADC instant less out `final_at` into the same hold, in mV."""
+    return 1e3 * (value_at(t, out, start + ADC_DELAY) - value_at(t, out, start + final_at))
+
+
+def first_valid_ns(instants, values, t_release, reference, tol_mv=0.2):
+    """Time from `t_release` to the first ADC instant after which every sample lies within
+    `tol_mv` of `reference`, in ns. The last sample must itself lie within it."""
+    pairs = [(ti, vi) for ti, vi in zip(instants, values) if ti > t_release]
+    if not pairs:
+        raise MeasureError("no ADC instant after the release")
+    tol = tol_mv * 1e-3
+    if abs(pairs[-1][1] - reference) > tol:
+        raise MeasureError(
+            f"the last sample is {1e3 * (pairs[-1][1] - reference):.3f} mV from the reference: "
+            "the record ends before the output settles")
+    first = len(pairs) - 1
+    while first > 0 and abs(pairs[first - 1][1] - reference) <= tol:
+        first -= 1
+    return 1e9 * (pairs[first][0] - t_release)
+
+
+def worst(values, key=abs):
+    """The value whose `key` is largest (the first one on a tie)."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick a worst from")
+    best = values[0]
+    for v in values[1:]:
+        if key(v) > key(best):
+            best = v
+    return best
+
+
+def fold_bin(k_cycles, n):
+    """The DFT bin (0..n/2) at which a tone of k_cycles cycles a record of n samples lands."""
+    b = k_cycles % n
+    return n - b if b > n // 2 else b
+
+
+def thd_db(samples, cycles, harmonics=range(2, 10)):
+    """THD of a coherently sampled sine: harmonics folded into the first Nyquist zone, in dB.
+
+    `cycles` is the number of input cycles in the record (31 for 31/64 of the clock over 64
+    samples); it must be prime to the record's length so that every bin is visited once.
+    """
+    x = np.asarray(samples, dtype=float)
+    n = len(x)
+    if n < 8:
+        raise MeasureError(f"{n} samples are too few for a THD")
+    if math.gcd(cycles, n) != 1:
+        raise MeasureError(f"{cycles} cycles in {n} samples is not coherent")
+    spectrum = np.abs(np.fft.rfft(x - x.mean())) ** 2
+    fund_bin = fold_bin(cycles, n)
+    others = np.delete(spectrum[1:], fund_bin - 1)
+    if spectrum[fund_bin] <= others.max():
+        raise MeasureError("the fundamental is not the largest tone: the record is not a sine")
+    bins = set()
+    for h in harmonics:
+        b = fold_bin(h * cycles, n)
+        if b in (0, fund_bin):
+            raise MeasureError(f"harmonic {h} folds onto bin {b}")
+        bins.add(b)
+    harm_power = sum(spectrum[b] for b in sorted(bins))
+    if harm_power <= 0:
+        raise MeasureError("no harmonic power at all: the record is not a simulation")
+    return 10.0 * math.log10(harm_power / spectrum[fund_bin])
