@@ -1,0 +1,243 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ls_atten: compensated divider, rail -> att = rail / 2.
+R1 (rail-att) and R2 (att-vss) are res_high_po of one geometry and orientation, 4 equal
+segments each (W = 5.73 um, L = 24.60 um, about 1468 Ohm a segment), 2 in series in each
+of 2 parallel strings: 1.47 kOhm a resistor at nominal. The segments are placed
+alternately R1, R2 (RA1 RB1 RA2 RB2 ...). W L = 564 um2 a resistor. The ratio sigma is
+0.069 %: the body (2.06 % um / sqrt(W L) a segment) alone gives 0.059 %, and each segment's
+contact head (about 59 Ohm, 6.3 % um^0.5 / sqrt(W)) adds to it; hence few, long
+segments in parallel strings (four short ones in series would give 0.19 %).
+Rail current at 1.2 V: 409 uA (under 0.5 mA; about 480 uA at res low and -20 C).
+C1 across R1 and C2 across R2, 4 cap_mim_m3_1 units each, C1 = C2 = 1.16 pF, so the
+divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it, and
+att never goes below 0. The main switch's channel charge divides evenly at turn-off when
+the two sides look alike over its edge (about 0.1 ns): C1 + C2 + att parasitics match
+CH + hold parasitics (about 2.3 pF a side).
+C0, 16 units (4.4 pF) from rail to vss, holds the rail pin still over that edge. Without
+it C1 reaches ground only through the rail's source impedance: with 50 Ohm (the benches)
+C1 counted only in part and the residue was -2.8 mV at 0.2 V in (tt, C1 = C2 = 1.0 pF);
+made up by a larger C1 = C2, it became +3.5 mV from a stiff rail. With C0 it stays within
++-1.3 mV at every corner from 0 to 50 Ohm of source. C0 and 50 Ohm make a 0.25 ns pole.
+Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = 3.4 ns at nominal by hand;
+blk_switch measures 3.6 ns at tt and 4.9 ns at ss_hot (res and cap high), under 5 ns.
+All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its
+substrate parasitic) sits on the rail, which is driven, and C2's and C0's on vss:
+att sees no bottom-plate parasitic.
+Resistor bodies (B) on vss.
+Typed out by gen_leaf_cells.py beside it: edit the sizes there.} 0 -860 0 0 0.3 0.3 {}
+C {devices/ipin.sym} 0 -420 0 0 {name=p1 lab=rail}
+C {devices/opin.sym} 0 -390 0 0 {name=p2 lab=att}
+C {devices/iopin.sym} 0 -360 0 0 {name=p3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RA1
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 -130 0 1 {name=lRA1p lab=rail}
+C {devices/lab_pin.sym} 200 -70 0 1 {name=lRA1m lab=r1s1n1}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=lRA1b lab=vss}
+T {RA1: R1, string 1,
+segment 1; 5.73 x 24.60 um} 160 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 360 -100 0 0 {name=RB1
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 360 -130 0 1 {name=lRB1p lab=att}
+C {devices/lab_pin.sym} 360 -70 0 1 {name=lRB1m lab=r2s1n1}
+C {devices/lab_pin.sym} 340 -100 0 0 {name=lRB1b lab=vss}
+T {RB1: R2, string 1,
+segment 1; 5.73 x 24.60 um} 320 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 520 -100 0 0 {name=RA2
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 -130 0 1 {name=lRA2p lab=r1s1n1}
+C {devices/lab_pin.sym} 520 -70 0 1 {name=lRA2m lab=att}
+C {devices/lab_pin.sym} 500 -100 0 0 {name=lRA2b lab=vss}
+T {RA2: R1, string 1,
+segment 2; 5.73 x 24.60 um} 480 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 680 -100 0 0 {name=RB2
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 680 -130 0 1 {name=lRB2p lab=r2s1n1}
+C {devices/lab_pin.sym} 680 -70 0 1 {name=lRB2m lab=vss}
+C {devices/lab_pin.sym} 660 -100 0 0 {name=lRB2b lab=vss}
+T {RB2: R2, string 1,
+segment 2; 5.73 x 24.60 um} 640 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 840 -100 0 0 {name=RA3
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 840 -130 0 1 {name=lRA3p lab=rail}
+C {devices/lab_pin.sym} 840 -70 0 1 {name=lRA3m lab=r1s2n1}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=lRA3b lab=vss}
+T {RA3: R1, string 2,
+segment 1; 5.73 x 24.60 um} 800 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -100 0 0 {name=RB3
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1000 -130 0 1 {name=lRB3p lab=att}
+C {devices/lab_pin.sym} 1000 -70 0 1 {name=lRB3m lab=r2s2n1}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=lRB3b lab=vss}
+T {RB3: R2, string 2,
+segment 1; 5.73 x 24.60 um} 960 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 -100 0 0 {name=RA4
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1160 -130 0 1 {name=lRA4p lab=r1s2n1}
+C {devices/lab_pin.sym} 1160 -70 0 1 {name=lRA4m lab=att}
+C {devices/lab_pin.sym} 1140 -100 0 0 {name=lRA4b lab=vss}
+T {RA4: R1, string 2,
+segment 2; 5.73 x 24.60 um} 1120 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 -100 0 0 {name=RB4
+W=5.73
+L=24.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=lRB4p lab=r2s2n1}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=lRB4m lab=vss}
+C {devices/lab_pin.sym} 1300 -100 0 0 {name=lRB4b lab=vss}
+T {RB4: R2, string 2,
+segment 2; 5.73 x 24.60 um} 1280 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CA1 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 170 0 1 {name=lCA1t lab=att}
+C {devices/lab_pin.sym} 200 230 0 1 {name=lCA1b lab=rail}
+T {CA1: C1 unit, 11.90 x 11.90 um,
+290 fF, bottom on rail} 160 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=CB1 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 170 0 1 {name=lCB1t lab=att}
+C {devices/lab_pin.sym} 360 230 0 1 {name=lCB1b lab=vss}
+T {CB1: C2 unit, 11.90 x 11.90 um,
+290 fF, bottom on vss} 320 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CA2 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 170 0 1 {name=lCA2t lab=att}
+C {devices/lab_pin.sym} 520 230 0 1 {name=lCA2b lab=rail}
+T {CA2: C1 unit, 11.90 x 11.90 um,
+290 fF, bottom on rail} 480 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 200 0 0 {name=CB2 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 170 0 1 {name=lCB2t lab=att}
+C {devices/lab_pin.sym} 680 230 0 1 {name=lCB2b lab=vss}
+T {CB2: C2 unit, 11.90 x 11.90 um,
+290 fF, bottom on vss} 640 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=CA3 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 170 0 1 {name=lCA3t lab=att}
+C {devices/lab_pin.sym} 840 230 0 1 {name=lCA3b lab=rail}
+T {CA3: C1 unit, 11.90 x 11.90 um,
+290 fF, bottom on rail} 800 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CB3 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 170 0 1 {name=lCB3t lab=att}
+C {devices/lab_pin.sym} 1000 230 0 1 {name=lCB3b lab=vss}
+T {CB3: C2 unit, 11.90 x 11.90 um,
+290 fF, bottom on vss} 960 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=CA4 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 170 0 1 {name=lCA4t lab=att}
+C {devices/lab_pin.sym} 1160 230 0 1 {name=lCA4b lab=rail}
+T {CA4: C1 unit, 11.90 x 11.90 um,
+290 fF, bottom on rail} 1120 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 200 0 0 {name=CB4 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 170 0 1 {name=lCB4t lab=att}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=lCB4b lab=vss}
+T {CB4: C2 unit, 11.90 x 11.90 um,
+290 fF, bottom on vss} 1280 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CR1 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 450 0 1 {name=lCR1t lab=rail}
+C {devices/lab_pin.sym} 200 510 0 1 {name=lCR1b lab=vss}
+T {CR1: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 160 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 480 0 0 {name=CR2 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 360 450 0 1 {name=lCR2t lab=rail}
+C {devices/lab_pin.sym} 360 510 0 1 {name=lCR2b lab=vss}
+T {CR2: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 320 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 480 0 0 {name=CR3 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 450 0 1 {name=lCR3t lab=rail}
+C {devices/lab_pin.sym} 520 510 0 1 {name=lCR3b lab=vss}
+T {CR3: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 480 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 480 0 0 {name=CR4 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 450 0 1 {name=lCR4t lab=rail}
+C {devices/lab_pin.sym} 680 510 0 1 {name=lCR4b lab=vss}
+T {CR4: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 640 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 480 0 0 {name=CR5 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 450 0 1 {name=lCR5t lab=rail}
+C {devices/lab_pin.sym} 840 510 0 1 {name=lCR5b lab=vss}
+T {CR5: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 800 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 480 0 0 {name=CR6 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 450 0 1 {name=lCR6t lab=rail}
+C {devices/lab_pin.sym} 1000 510 0 1 {name=lCR6b lab=vss}
+T {CR6: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 960 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 480 0 0 {name=CR7 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 450 0 1 {name=lCR7t lab=rail}
+C {devices/lab_pin.sym} 1160 510 0 1 {name=lCR7b lab=vss}
+T {CR7: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 1120 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 480 0 0 {name=CR8 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 450 0 1 {name=lCR8t lab=rail}
+C {devices/lab_pin.sym} 1320 510 0 1 {name=lCR8b lab=vss}
+T {CR8: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 1280 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 480 0 0 {name=CR9 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 450 0 1 {name=lCR9t lab=rail}
+C {devices/lab_pin.sym} 1480 510 0 1 {name=lCR9b lab=vss}
+T {CR9: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 1440 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 480 0 0 {name=CR10 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 450 0 1 {name=lCR10t lab=rail}
+C {devices/lab_pin.sym} 1640 510 0 1 {name=lCR10b lab=vss}
+T {CR10: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 1600 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 480 0 0 {name=CR11 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 450 0 1 {name=lCR11t lab=rail}
+C {devices/lab_pin.sym} 1800 510 0 1 {name=lCR11b lab=vss}
+T {CR11: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 1760 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 480 0 0 {name=CR12 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 450 0 1 {name=lCR12t lab=rail}
+C {devices/lab_pin.sym} 1960 510 0 1 {name=lCR12b lab=vss}
+T {CR12: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 1920 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 480 0 0 {name=CR13 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 450 0 1 {name=lCR13t lab=rail}
+C {devices/lab_pin.sym} 2120 510 0 1 {name=lCR13b lab=vss}
+T {CR13: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 2080 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 480 0 0 {name=CR14 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 450 0 1 {name=lCR14t lab=rail}
+C {devices/lab_pin.sym} 2280 510 0 1 {name=lCR14b lab=vss}
+T {CR14: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 2240 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 480 0 0 {name=CR15 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2440 450 0 1 {name=lCR15t lab=rail}
+C {devices/lab_pin.sym} 2440 510 0 1 {name=lCR15b lab=vss}
+T {CR15: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 2400 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 480 0 0 {name=CR16 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2600 450 0 1 {name=lCR16t lab=rail}
+C {devices/lab_pin.sym} 2600 510 0 1 {name=lCR16b lab=vss}
+T {CR16: C0 unit, 11.60 x 11.60 um,
+276 fF, bottom on vss} 2560 530 0 0 0.15 0.15 {}

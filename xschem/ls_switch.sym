@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 60 -60 60 60 {}
+L 4 60 60 -60 60 {}
+L 4 -60 60 -60 -60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=att dir=inout}
+L 7 -80 -20 -60 -20 {}
+T {att} -55 -27 0 0 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=hold dir=inout}
+L 7 60 -20 80 -20 {}
+T {hold} 55 -27 0 1 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=phi_m dir=in}
+L 7 -80 20 -60 20 {}
+T {phi_m} -55 13 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=phi_d dir=in}
+L 7 -80 40 -60 40 {}
+T {phi_d} -55 33 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 7 0 60 0 80 {}
+T {vss} 5 63 0 0 0.2 0.2 {}
+T {@symname} -45 -5 0 0 0.2 0.2 {}
+T {@name} -45 -55 0 0 0.2 0.2 {}
