@@ -70,11 +70,13 @@ C {devices/lab_pin.sym} 520 -90 0 1 {name=l9 lab=a}
 C {devices/lab_pin.sym} 480 -60 0 0 {name=l10 lab=en}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l11 lab=b}
 C {devices/lab_pin.sym} 520 -60 0 1 {name=l12 lab=vss}
-T {MTP: W = 3 um, L = 0.15, the NMOS's partner so that the gate also passes a line
-parked near vdd without a stuck node; over 0.2 to 0.6 V it adds little conduction.} 420 40 0 0 0.2 0.2 {}
+T {MTP: W = 3 um, L = 0.25, the NMOS's partner so that the gate also passes a line
+parked near vdd without a stuck node; over 0.2 to 0.6 V it adds little conduction.
+L = 0.25, not 0.15: off with b at vdd, a pfet_01v8 of L = 0.15 leaks about 60 nA/um
+at ff_hot (190 nA here); at L = 0.25 the gate's off leakage is 0.12 nA and Ron is unchanged.} 420 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 120 0 0 {name=MTP
 W=3
-L=0.15
+L=0.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

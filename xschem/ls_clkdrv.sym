@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=m dir=in}
+L 7 -80 -20 -60 -20 {}
+T {m} -55 -27 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=d dir=in}
+L 7 -80 20 -60 20 {}
+T {d} -55 13 0 0 0.2 0.2 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=phi_m dir=out}
+L 7 60 -20 80 -20 {}
+T {phi_m} 55 -27 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=phi_d dir=out}
+L 7 60 20 80 20 {}
+T {phi_d} 55 13 0 1 0.2 0.2 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 7 0 -60 0 -40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 7 0 40 0 60 {}
+T {@symname} -45 -5 0 0 0.2 0.2 {}
+T {@name} -45 -60 0 0 0.2 0.2 {}
