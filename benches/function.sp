@@ -2,7 +2,8 @@ letsample function: a full-range rail staircase through the whole chain (ls_core
 * 16 rail levels over 0.4 to 1.2 V, then both full-scale jumps (1.2 -> 0.4 -> 1.2), each level
 * changing 5 ns into a hold, after three warm-up periods at 0.4 V. The post script prints err_mv
 * for each of the 18 holds from 300 ns: out at the ADC instant (40 ns after phi_m falls through
-* vdd/2) less half the rail pin's voltage at that sampling edge.
+* vdd/2) less half the rail pin's voltage at that sampling edge, read 1 ns before hold begins
+* (the edge itself kicks the rail pin through the bench source's 50 Ohm; see letsample/measure.py).
 .include benches/core_fixture.spice
 
 * bench clock: 10 MHz, 50 %, high = track, 0.5 ns edges

@@ -86,8 +86,13 @@ def pedestals_mv(t, att, out, starts):
 
 
 def function_errors_mv(t, rail, out, starts):
-    """Each held sample at the ADC instant less half the rail at its sampling edge, in mV."""
-    return [1e3 * (value_at(t, out, s + ADC_DELAY) - 0.5 * value_at(t, rail, s))
+    """Each held sample at the ADC instant less half the rail at its sampling edge, in mV.
+
+    The rail is read 1 ns before hold begins, as the pedestal's att is: by the time phi_m crosses
+    vdd/2 its falling edge has already kicked the rail pin through the main switch's overlap and
+    the attenuator's C1, by the bench source's impedance (about 6 mV through 50 Ohm), and that kick
+    is the sampler's own disturbance, not the input it sampled."""
+    return [1e3 * (value_at(t, out, s + ADC_DELAY) - 0.5 * value_at(t, rail, s - PED_LEAD))
             for s in starts]
 
 

@@ -185,3 +185,20 @@ def test_bad_tables(tmp_path, text, why):
 def test_post_needs_signoff_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["thd"]) == 1
+
+
+# ---- function error ----------------------------------------------------------------------
+
+def test_function_error_reads_the_rail_before_the_edge():
+    # rail 0.8 V, kicked down by 6 mV from 0.5 ns before the hold begins (t = 50 ns) until 60 ns;
+    # out holds 0.4 V + 1 mV from 50 ns: the error is +1 mV, not +4 mV
+    t = np.array([0, 49.5, 49.6, 49.9, 50.1, 60, 100, 150]) * 1e-9
+    rail = np.array([0.8, 0.8, 0.794, 0.794, 0.794, 0.8, 0.8, 0.8])
+    phim = np.array([1.8, 1.8, 1.8, 1.0, 0.8, 0.0, 0.0, 0.0])
+    out = np.array([0.4, 0.4, 0.4, 0.401, 0.401, 0.401, 0.401, 0.401])
+    starts = measure.hold_starts(t, phim, 1.8)
+    assert starts == pytest.approx([50e-9])
+    assert measure.function_errors_mv(t, rail, out, starts) == pytest.approx([1.0], abs=1e-6)
+    # the sign: out above half the rail is a positive error
+    low = out - 0.002
+    assert measure.function_errors_mv(t, rail, low, starts) == pytest.approx([-1.0], abs=1e-6)

@@ -1,0 +1,67 @@
+# letsample: design notes
+
+One note for each design failure met, with its cause and its fix. Figures are from the schematic
+(xschem netlists with the kit's junction areas and the cells' estimated wire loads), from the block
+bench and corner named in each note.
+
+## ls_atten and ls_switch
+
+**Residue -2.75 mV at 0.2 V in (tt), -3.85 mV at ff_hot, with C1 = C2 = 1.0 pF.** (blk_switch)
+Cause: at the main switch's turn-off edge, C1 (across R1) reaches ground only through the rail
+source's 50 Ohm, so the att side looked smaller than the hold side and the hold side took more
+than half of the channel charge, which the half-width dummy does not cancel.
+Fix: C1 = C2 raised to 1.66 pF passed with 50 Ohm but gave +3.5 mV from a stiff rail; instead
+C0 = 4.4 pF of MIM now holds the rail pin still at the edge, whatever the source impedance, and
+C1 = C2 = 1.14 pF. Residue now -0.14 / -0.10 / -0.05 mV at 0.2 / 0.4 / 0.6 V in (tt). C0 is not
+in the architecture's first-cut table; it is part of ls_atten.
+
+**dRon 28 Ohm at ss_cold with a main switch of 8 x 10 um.** (blk_ron)
+Cause: little gate overdrive at 0.6 V in with a 1.62 V supply at -20 C.
+Fix: 12 x 10 um (dummy 6 x 10 um): 18.7 Ohm at ss_cold, under the 20 Ohm that THD allows.
+
+**Resistor ratio sigma 0.19 % with four short segments in series, at 115 um2 a resistor.**
+(hand calculation from the kit's mismatch terms)
+Cause: the kit's contact-head mismatch (6.3 %/sqrt(W) a head), which the W*L >= 100 um2 rule
+of thumb does not cover.
+Fix: fewer, longer segments (5.73 x 24.6 um) in two parallel strings of two: 0.069 %.
+
+**Attenuator time constant 5.3 to 5.6 ns at the ss corners with C1 = C2 = 1.66 pF.** (blk_switch)
+Cause: too much capacitance on att.
+Fix: the rail-pin capacitor C0 let C1 = C2 shrink to 1.14 pF: 4.88 ns at ss_hot.
+
+## ls_clkgen, ls_clkdrv and ls_testgate
+
+**The clock path drew 6.6 uA in power-down at ff_hot.** (blk_clk)
+Cause: an off pfet_01v8 of L = 0.15 leaks about 100 nA/um at ff and 105 C.
+Fix: every pfet in both cells has L >= 0.25 (under 0.01 nA/um): 9.9 nA, while the main gate's
+fall at ss_cold stays at 29.7 V/ns into the first-cut 8 x 10 um switch.
+
+**ls_testgate leaked 187 nA at ff_hot (b at vdd, a at 0.2 V).** (blk_testgate)
+Cause: the same pfet leakage, in the pass pfet MTP of L = 0.15.
+Fix: MTP L = 0.25: 0.12 nA, Ron unchanged (461 Ohm at 0.6 V, ff_hot; 1.29 kOhm at ss_cold).
+
+**The dummy's gate rose at half the main gate's fall rate (14 against 26 V/ns, ss_cold).**
+(blk_clk)
+Cause: the dummy chain's last pfet, scaled to half the load, is in triode near the top of the
+turn-off window.
+Fix: the dummy's last pfet as wide as the main's (54 um), third stage 6/18 um: about 80 % of the
+main's rate at ss_cold, equal at ff_hot.
+
+**blk_clk read the wrong phi_d edge at ss_cold.** (blk_clk)
+Cause: the operating point failed, the NOR latch started with phi_d low, and counting from t = 0
+found one extra rise. Fix: every measurement starts after 250 ns.
+
+**edges_ok read 0 on a clean waveform; the slew read 7 % low.** (blk_clk)
+Cause: a level already high at the window's edge counted as a crossing; a 20 ps time step was too
+coarse for a 25 ps edge. Fix: count transitions with both samples inside the window; 5 ps steps
+(within 0.5 % of 2 ps).
+
+## ls_core and its benches
+
+**function's error read about +2.9 mV too high at every level.** (function, tt, with the buffer
+shorted out in a development run)
+Cause: the rail pin was read at the instant hold begins, when phi_m's falling edge has already
+kicked it by about 6 mV through the main switch's overlap and C1, across the bench source's
+50 Ohm.
+Fix: the rail is read 1 ns before hold begins, as the pedestal's att is (letsample/measure.py,
+with a known-answer test).
