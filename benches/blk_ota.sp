@@ -1,0 +1,81 @@
+letsample blk_ota: ls_ota as a unity-gain follower, follower error, open-loop gain, slew rate, power
+* ls_ota with its real load (the ADC's 2 pF as kit MIM, ls_testgate off into the tester's
+* 50 pF), biased by ls_bias. inp is driven through 50 Ohm with 1 ns edges: 0.2 V until 1 us,
+* 0.6 V until 2 us, then 0.2 V again; each level is held 1 us, the error is read over its
+* last 0.2 us. The loop out -> inn runs through vbrk (0 V): in .ac it injects in series, and
+* at 1 Hz, where inn draws no current, -v(out)/v(inn) is the open-loop gain.
+* Figures: ferr_mv (0.2 V, then 0.6 V), a0_db (out at 0.2 V, then 0.6 V),
+* sr_vus (rising, then falling: the steepest slope of out in the 0.4 V step), p_ota_mw (ls_ota alone).
+
+.option reltol=1e-5
+vdd vdd 0 {vdd}
+* ammeter: the buffer's own supply current
+vmeas vdd vdd_ota 0
+vpd pdi 0 0
+rpd pdi pd 100
+xbias pd pbias vdd 0 ls_bias
+xdut inp inn out pbias pd vdd_ota 0 ls_ota
+vbrk inn out dc 0 ac 1
+* ADC input: 2 pF of kit MIM (two 1 pF units stand for it)
+xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+* test gate off (en through 100 Ohm), the tester's 50 pF on the test line
+ven eni 0 0
+ren eni en 100
+xtg out tline en vdd 0 ls_testgate
+ctester tline 0 50p
+vin ini 0 dc 0.2 pwl(0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2 3u 0.2)
+rin ini inp 50
+
+.control
+save out inp inn vmeas#branch vdd
+let a0_lo = -1e30
+let a0_hi = -1e30
+op
+ac dec 5 1 10
+let a0_lo = db(-v(out)[0]/v(inn)[0])
+alter vin dc = 0.6
+op
+ac dec 5 1 10
+let a0_hi = db(-v(out)[0]/v(inn)[0])
+alter vin dc = 0.2
+tran 0.2n 3u
+let ferr = (v(out)-v(inp))*1000
+let ferr_lo = -1e30
+let ferr_hi = -1e30
+let dout = deriv(v(out))
+let srr = -1e30
+let srf = 1e30
+let iota = -1e30
+meas tran ferr_lo avg ferr from=0.8u to=1u
+meas tran ferr_hi avg ferr from=1.8u to=2u
+meas tran srr max dout from=1u to=1.1u
+meas tran srf min dout from=2u to=2.1u
+meas tran iota avg i(vmeas) from=0.5u to=2u
+meas tran vddv avg v(vdd) from=0.5u to=2u
+if ferr_lo > -1e29
+  echo "ferr_mv = $&ferr_lo"
+end
+if ferr_hi > -1e29
+  echo "ferr_mv = $&ferr_hi"
+end
+if a0_lo > -1e29
+  echo "a0_db = $&a0_lo"
+end
+if a0_hi > -1e29
+  echo "a0_db = $&a0_hi"
+end
+if srr > -1e29
+  let sr_r = srr/1e6
+  echo "sr_vus = $&sr_r"
+end
+if srf < 1e29
+  let sr_f = -srf/1e6
+  echo "sr_vus = $&sr_f"
+end
+if iota > -1e29
+  let p_ota = iota*vddv*1000
+  echo "p_ota_mw = $&p_ota"
+end
+.endc
+.end
