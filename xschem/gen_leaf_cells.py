@@ -34,7 +34,7 @@ R_S = 2              # segments in series in a string
 R_P = 2              # strings in parallel: a resistor is R_S * R_P = 4 segments
 C_UNIT_W = 11.9      # um, C1 and C2 unit (284 fF)
 C_UNIT_L = 11.9      # um
-C_N = 4              # units in C1 and in C2 each
+C_N = 5              # units in C1 and in C2 each
 C0_UNIT = 11.6       # um, rail decoupling unit (276 fF)
 C0_N = 16            # units in C0
 
@@ -154,14 +154,18 @@ def atten():
               "divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it, and\n"
               "att never goes below 0. The main switch's channel charge divides evenly at turn-off when\n"
               "the two sides look alike over its edge (about 0.1 ns): C1 + C2 + att parasitics match\n"
-              "CH + hold parasitics (about 2.3 pF a side).\n"
+              "CH + the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) + hold parasitics,\n"
+              "about 2.8 pF a side. Four units a side (1.14 pF) left the hold side larger once the real\n"
+              "buffer loaded it: pedestal -3.2 mV at 0.2 V in at ff_hot; five units give -1.3 mV there.\n"
               "C0, %d units (%.1f pF) from rail to vss, holds the rail pin still over that edge. Without\n"
               "it C1 reaches ground only through the rail's source impedance: with 50 Ohm (the benches)\n"
-              "C1 counted only in part and the residue was -2.8 mV at 0.2 V in (tt, C1 = C2 = 1.0 pF);\n"
-              "made up by a larger C1 = C2, it became +3.5 mV from a stiff rail. With C0 it stays within\n"
-              "+-1.3 mV at every corner from 0 to 50 Ohm of source. C0 and 50 Ohm make a 0.25 ns pole.\n"
-              "Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = %.1f ns at nominal by hand;\n"
-              "blk_switch measures 3.6 ns at tt and 4.9 ns at ss_hot (res and cap high), under 5 ns.\n"
+              "C1 counted only in part and the residue was -2.8 mV at 0.2 V in (tt, C1 = C2 = 1.0 pF,\n"
+              "a 0.1 pF stand-in for the buffer); made up by a larger C1 = C2, it became +3.5 mV from a\n"
+              "stiff rail. C0 and 50 Ohm make a 0.25 ns pole.\n"
+              "Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = %.1f ns at nominal by hand,\n"
+              "without the buffer's input; blk_switch measures 3.8 to 3.9 ns at tt and 5.0 to 5.3 ns at\n"
+              "the ss corners (res and cap high), over the 5 ns target there (listed in signoff/pending);\n"
+              "a smaller R would raise the rail current past 0.5 mA at res low and -20 C.\n"
               "All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its\n"
               "substrate parasitic) sits on the rail, which is driven, and C2's and C0's on vss:\n"
               "att sees no bottom-plate parasitic.\n"

@@ -13,18 +13,22 @@ alternately R1, R2 (RA1 RB1 RA2 RB2 ...). W L = 564 um2 a resistor. The ratio si
 contact head (about 59 Ohm, 6.3 % um^0.5 / sqrt(W)) adds to it; hence few, long
 segments in parallel strings (four short ones in series would give 0.19 %).
 Rail current at 1.2 V: 409 uA (under 0.5 mA; about 480 uA at res low and -20 C).
-C1 across R1 and C2 across R2, 4 cap_mim_m3_1 units each, C1 = C2 = 1.16 pF, so the
+C1 across R1 and C2 across R2, 5 cap_mim_m3_1 units each, C1 = C2 = 1.45 pF, so the
 divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it, and
 att never goes below 0. The main switch's channel charge divides evenly at turn-off when
 the two sides look alike over its edge (about 0.1 ns): C1 + C2 + att parasitics match
-CH + hold parasitics (about 2.3 pF a side).
+CH + the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) + hold parasitics,
+about 2.8 pF a side. Four units a side (1.14 pF) left the hold side larger once the real
+buffer loaded it: pedestal -3.2 mV at 0.2 V in at ff_hot; five units give -1.3 mV there.
 C0, 16 units (4.4 pF) from rail to vss, holds the rail pin still over that edge. Without
 it C1 reaches ground only through the rail's source impedance: with 50 Ohm (the benches)
-C1 counted only in part and the residue was -2.8 mV at 0.2 V in (tt, C1 = C2 = 1.0 pF);
-made up by a larger C1 = C2, it became +3.5 mV from a stiff rail. With C0 it stays within
-+-1.3 mV at every corner from 0 to 50 Ohm of source. C0 and 50 Ohm make a 0.25 ns pole.
-Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = 3.4 ns at nominal by hand;
-blk_switch measures 3.6 ns at tt and 4.9 ns at ss_hot (res and cap high), under 5 ns.
+C1 counted only in part and the residue was -2.8 mV at 0.2 V in (tt, C1 = C2 = 1.0 pF,
+a 0.1 pF stand-in for the buffer); made up by a larger C1 = C2, it became +3.5 mV from a
+stiff rail. C0 and 50 Ohm make a 0.25 ns pole.
+Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = 3.8 ns at nominal by hand,
+without the buffer's input; blk_switch measures 3.8 to 3.9 ns at tt and 5.0 to 5.3 ns at
+the ss corners (res and cap high), over the 5 ns target there (listed in signoff/pending);
+a smaller R would raise the rail current past 0.5 mA at res low and -20 C.
 All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its
 substrate parasitic) sits on the rail, which is driven, and C2's and C0's on vss:
 att sees no bottom-plate parasitic.
@@ -161,6 +165,16 @@ C {devices/lab_pin.sym} 1320 170 0 1 {name=lCB4t lab=att}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=lCB4b lab=vss}
 T {CB4: C2 unit, 11.90 x 11.90 um,
 290 fF, bottom on vss} 1280 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 200 0 0 {name=CA5 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 170 0 1 {name=lCA5t lab=att}
+C {devices/lab_pin.sym} 1480 230 0 1 {name=lCA5b lab=rail}
+T {CA5: C1 unit, 11.90 x 11.90 um,
+290 fF, bottom on rail} 1440 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=CB5 model=cap_mim_m3_1 W=11.9 L=11.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 170 0 1 {name=lCB5t lab=att}
+C {devices/lab_pin.sym} 1640 230 0 1 {name=lCB5b lab=vss}
+T {CB5: C2 unit, 11.90 x 11.90 um,
+290 fF, bottom on vss} 1600 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CR1 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 450 0 1 {name=lCR1t lab=rail}
 C {devices/lab_pin.sym} 200 510 0 1 {name=lCR1b lab=vss}

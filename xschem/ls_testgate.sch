@@ -12,10 +12,12 @@ C {devices/iopin.sym} 0 -310 0 0 {name=p2 lab=b}
 C {devices/ipin.sym} 0 -280 0 0 {name=p3 lab=en}
 C {devices/iopin.sym} 0 -250 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 -220 0 0 {name=p5 lab=vss}
-T {Enable inverter: minimum devices, it only drives the two gates below (about 10 fF).} 100 -180 0 0 0.2 0.2 {}
+T {Enable inverter: small devices, it only drives the two gates below (about 10 fF).
+MIP: W = 0.84, L = 0.5: off in test mode (en = 1), where an L = 0.15 pfet would leak
+tens of nA at ff_hot; its speed does not matter. MIN: W = 0.42, L = 0.15.} 100 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MIP
 W=0.84
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,8 +51,8 @@ C {devices/lab_pin.sym} 220 -10 0 1 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 180 20 0 0 {name=l6 lab=en}
 C {devices/lab_pin.sym} 220 50 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 220 20 0 1 {name=l8 lab=vss}
-T {MTN: W = 3 um, L = 0.15. At ss_cold (1.62 V, -20 C) with a = 0.6 V its Ron is
-about 0.6 kOhm, well under 2 kOhm; 3 um keeps its off capacitance near 3 fF and
+T {MTN: W = 3 um, L = 0.15. With a = 0.6 V the gate's Ron is 1.3 kOhm at ss_cold and
+ss_hot (blk_testgate), under 2 kOhm; 3 um keeps its off capacitance near 3 fF and
 its off leakage (Vgs <= -0.2 V) far under 1 nA at ff_hot.} 420 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -60 0 0 {name=MTN
 W=3

@@ -12,8 +12,9 @@ source's 50 Ohm, so the att side looked smaller than the hold side and the hold 
 than half of the channel charge, which the half-width dummy does not cancel.
 Fix: C1 = C2 raised to 1.66 pF passed with 50 Ohm but gave +3.5 mV from a stiff rail; instead
 C0 = 4.4 pF of MIM now holds the rail pin still at the edge, whatever the source impedance, and
-C1 = C2 = 1.14 pF. Residue now -0.14 / -0.10 / -0.05 mV at 0.2 / 0.4 / 0.6 V in (tt). C0 is not
-in the architecture's first-cut table; it is part of ls_atten.
+C1 = C2 = 1.14 pF. Residue then -0.14 / -0.10 / -0.05 mV at 0.2 / 0.4 / 0.6 V in (tt, with a
+0.1 pF stand-in for the buffer and 15 V/ns edges; the last note below moves C1 = C2 again once the
+real buffer loads hold). C0 is not in the architecture's first-cut table; it is part of ls_atten.
 
 **dRon 28 Ohm at ss_cold with a main switch of 8 x 10 um.** (blk_ron)
 Cause: little gate overdrive at 0.6 V in with a 1.62 V supply at -20 C.
@@ -56,6 +57,34 @@ Cause: a level already high at the window's edge counted as a crossing; a 20 ps 
 coarse for a 25 ps edge. Fix: count transitions with both samples inside the window; 5 ps steps
 (within 0.5 % of 2 ps).
 
+## ls_ota and ls_bias
+
+**Follower error -107 mV at 0.2 V in (tt) with a plain diode mirror.** (blk_ota)
+Cause: the mirror's Vgs (0.94 V) put the pfet pair's drains so high that the pair left saturation
+with 0.2 V at its gates. Fix: a lifted mirror (RL with a small bleed current) so that both pair
+drains sit at the second stage's Vgs.
+
+**With the lift from RL alone, the offset drifted 0.6 to 1.8 mV at the hot corners.** (blk_ota)
+Cause: a PTAT lift against the mirror's overdrive. Fix: source resistors in the mirror (res_high_po,
+the same kind as RL), so that the lift is I R of like resistors: the spread is now within 0.05 mV.
+
+**Phase margin 50 deg with a 160 um2 mirror and 3 pF of Miller capacitance.** (ota_loop)
+Cause: the mirror pole and the second stage's gate load. Fix: 45 um2 mirror devices, M5 L = 0.75,
+Rz 0.95 kOhm: at least 66 deg at every corner, gate off and on.
+
+**Start-up took 300 ns.** (startup)
+Cause: L = 1 pfet copies put 4 pF on pbias. Fix: 2.5/0.5 um units: 171 ns at tt.
+
+**The start-up stayed on and the reference ran 36 % high.** (startup)
+Cause: a single 0.42/8 um pull-down outsank the sense pfet (0.42/20 um leaves the model's bins at ss).
+Fix: three 0.42/8 um in series and a two-unit sense device.
+
+**Each cell's pd inverter leaked 75 nA in power-down at ff_hot.** (dev power-down run)
+Cause: its pfet of L = 0.15. Fix: L = 1: under 1.2 nA.
+
+**A 0.5 pF bypass across the 65 kOhm lift resistor stretched wake to 340 ns.** (dev wake run)
+Cause: a 32 ns time constant on the mirror gate. Fix: 0.1 pF: about 200 ns for bias and buffer.
+
 ## ls_core and its benches
 
 **function's error read about +2.9 mV too high at every level.** (function, tt, with the buffer
@@ -65,3 +94,14 @@ kicked it by about 6 mV through the main switch's overlap and C1, across the ben
 50 Ohm.
 Fix: the rail is read 1 ns before hold begins, as the pedestal's att is (letsample/measure.py,
 with a known-answer test).
+
+**Pedestal -3.2 mV at 0.2 V in at ff_hot once the real buffer loaded the hold node.** (pedestal,
+ff_hot, first chain run)
+Cause: the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) adds to the hold side, which
+the attenuator's first C1 = C2 = 1.14 pF had been matched against with a 0.1 pF stand-in, so the hold
+side took more than half of the channel charge.
+Fix: C1 = C2 = 1.42 pF (five units a side): pedestal -1.27 to -0.39 mV at ff_hot, -0.41 to
++0.03 mV at tt (run 3). blk_switch now loads hold with ls_ota itself and drives the switch with
+ls_clkgen and ls_clkdrv, so that its residue is the chain's. The larger C1 and C2 lengthen the
+attenuator's time constant to 5.3 ns at ss_hot, over its 5 ns target (signoff/pending); settle
+still meets its row with 0.037 mV.
