@@ -1059,3 +1059,11 @@ C {devices/lab_pin.sym} 3860 1210 0 1 {name=l213 lab=dd}
 C {devices/lab_pin.sym} 3820 1240 0 0 {name=l214 lab=dq}
 C {devices/lab_pin.sym} 3860 1270 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 3860 1240 0 1 {name=l216 lab=vss}
+T {Estimated wire loads (lost once drawn): the clock input's route from the pin to the Schmitt
+gate (Cw_clk), and the mode mux's output trk to the non-overlap latch (Cw_trk).} 0 1400 0 0 0.2 0.2 {}
+C {devices/capa.sym} 60 1500 0 0 {name=Cw_clk value=10f m=1}
+C {devices/lab_pin.sym} 60 1470 0 1 {name=l901 lab=clk}
+C {devices/lab_pin.sym} 60 1530 0 1 {name=l902 lab=vss}
+C {devices/capa.sym} 200 1500 0 0 {name=Cw_trk value=5f m=1}
+C {devices/lab_pin.sym} 200 1470 0 1 {name=l903 lab=trk}
+C {devices/lab_pin.sym} 200 1530 0 1 {name=l904 lab=vss}
