@@ -34,8 +34,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # The main job: every bench at the typical corner, then the table of results.
 sim: netlist
-	signoff sim signoff/letsample.toml $(BENCHES) --corner tt
-	@cat build/signoff/letsample.sim.*/spec/table.md
+	signoff sim signoff/letsample.toml $(BENCHES) --corner tt --out build/signoff/sim
+	@cat build/signoff/sim/spec/table.md
 
 # The tests: pytest, then the whole sign-off of each configuration, then the open items.
 test: netlist

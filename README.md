@@ -27,13 +27,13 @@ xschem/gen_leaf_cells.py, committed beside them); the chain above them is netlis
 ## Results
 
 Every figure is from the schematic (xschem netlists with the kit's junction areas and estimated wire
-loads; no layout is drawn yet, and the model does not exist yet). "run 3" is `signoff run
+loads; no layout is drawn yet, and the model does not exist yet). "run 4" is `signoff run
 signoff/letsample.toml` of 2026-12-25 on this tree: benches at tt, ss_cold (ss, 1.62 V, -20 C), ss_hot
 (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C), 30 fixed-seed mismatch samples where a row has
 them. Its verdict is SIGNOFF OPEN: every transistor row below is met at every corner; what is open is
 listed in signoff/pending.
 
-| row | limit | tt (run 3, schematic) | worst corner (run 3, schematic) |
+| row | limit | tt (run 4, schematic) | worst corner (run 4, schematic) |
 |---|---|---|---|
 | function_tt: held sample less half the rail, staircase | +-5 mV | -0.56 to +0.19 mV | (tt only) |
 | function: the same at every corner | +-5 mV | -0.56 to +0.19 mV | -1.39 mV at ff_hot |
@@ -42,7 +42,7 @@ listed in signoff/pending.
 | pedestal_mc_mid: 3 sigma, 30 samples, 0.4 V in | +-5 mV | -1.50 to +1.75 mV | -2.13 mV at ff_hot |
 | pedestal_mc_high: 3 sigma, 30 samples, 0.6 V in | +-5 mV | -1.32 to +1.96 mV | +2.05 mV at ss_cold |
 | droop: over 1 us at 105 C, both ways | +-1 mV | -0.20 mV | -0.22 mV at ff_hot |
-| thd: 800 mVpp at 31/64 of the clock, 64 samples | <= -60 dB | -85.3 dB | -70.8 dB at ff_hot |
+| thd: 800 mVpp at 31/64 of the clock, 64 samples | <= -60 dB | -86.1 dB | -70.8 dB at ff_hot |
 | settle: 40 ns into hold after a full-scale step | +-0.2 mV | -0.014 to +0.013 mV | +0.037 mV at ss_hot |
 | wake: first valid sample after pd release (worst of 5 clock phases) | <= 500 ns | 272 ns | 332 ns at ss_hot |
 | power: at tt, 10 MS/s (ls_core; the sequencer is not built yet) | <= 2.4 mW | 1.03 mW | (tt only) |
@@ -51,7 +51,7 @@ listed in signoff/pending.
 | model_agree: the model's pedestal against the transistors | <= 0.5 mV | not built yet | |
 | seq_bench, seq_reset, seq_slack, seq_route: the sequencer | (locked) | not built yet | |
 | sndr_model (stretch): SNDR from the model, kT/C from .noise | >= 60 dB | not built yet | |
-| pd_current (stretch): power-down current at 105 C, clock running | <= 1 uA | 0.0033 uA | 0.0085 uA at ff_hot |
+| pd_current (stretch): power-down current at 105 C, clock running | <= 1 uA | 0.0032 uA | 0.0088 uA at ff_hot |
 | startup_slow (the project's own): bias starts on 1 us and 10 us ramps | >= 0.95 | 1.00 | 1.00 |
 
 The project's own stretch rows (block benches for the design review's findings) and their figures

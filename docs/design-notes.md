@@ -101,7 +101,7 @@ Cause: the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) adds to the
 the attenuator's first C1 = C2 = 1.14 pF had been matched against with a 0.1 pF stand-in, so the hold
 side took more than half of the channel charge.
 Fix: C1 = C2 = 1.42 pF (five units a side): pedestal -1.27 to -0.39 mV at ff_hot, -0.41 to
-+0.03 mV at tt (run 3). blk_switch now loads hold with ls_ota itself and drives the switch with
++0.03 mV at tt (run 4). blk_switch now loads hold with ls_ota itself and drives the switch with
 ls_clkgen and ls_clkdrv, so that its residue is the chain's. The larger C1 and C2 lengthen the
 attenuator's time constant to 5.3 ns at ss_hot, over its 5 ns target (signoff/pending); settle
 still meets its row with 0.037 mV.
