@@ -1,15 +1,19 @@
 blk_leak: off leakage of the hold node with the switch open, input at the far end of the range
-* Two copies of the chain rail -> ls_atten -> ls_switch -> ls_holdcap from their own rail sources:
+* Two copies of the chain rail -> ls_atten -> ls_switch -> ls_holdcap, with the buffer (ls_ota) on
+* hold, from their own rail sources:
 *   lo: samples a 0.4 V rail (hold 0.2 V), then the rail goes to 1.2 V (att 0.6 V) 5 ns into hold;
 *   hi: samples a 1.2 V rail (hold 0.6 V), then the rail goes to 0.4 V (att 0.2 V).
 * The main switch then sees Vgs = -0.2 V, its worst case in the range. phi_m falls at 49 ns and stays
 * low, phi_d rises 0.5 ns later and stays high, for 1.1 us in all. The hold caps are reached through a
-* 0 V source, whose current is all that leaks from (or into) the hold node: switch channel, junctions
-* and GIDL. i_off_na: its magnitude, averaged over 1 us from 40 ns into hold (the ADC instant);
+* 0 V source, whose current is all that leaks from (or into) the hold node: switch channel, junctions,
+* GIDL and the buffer's input. i_off_na: its magnitude, averaged over 1 us from 40 ns into hold (the ADC instant);
 * droop_mv: hold at the end of that 1 us less hold at its start (signed).
 * Meant for ff_hot at 105 C; it runs at every corner.
 
 vdd vdd 0 {vdd}
+* the buffers' bias, one ls_bias for both copies; pd held low through 100 Ohm
+xbias pd pbias vdd 0 ls_bias
+rpd pd 0 100
 
 * the rails through 50 Ohm with 1 ns edges
 vrlo raillo 0 pwl(0 0.4 54n 0.4 55n 1.2)
@@ -29,14 +33,19 @@ xatt_lo rr_lo att_lo 0 ls_atten
 xsw_lo att_lo hold_lo phim_lo phid_lo 0 ls_switch
 vih_lo hold_lo holdc_lo 0
 xch_lo holdc_lo 0 ls_holdcap
-* stand-in for the buffer's input (its pair's gate as seen in unity gain): a 0.1 pF kit MIM
-xcin_lo holdc_lo 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+* the hold node's real load: the buffer (ls_ota in unity gain, out on the ADC's 2 pF of kit MIM),
+* on the switch side of the ammeter, so that its input's leakage is counted too
+xota_lo hold_lo out_lo out_lo pbias pd vdd 0 ls_ota
+xcadc_lo1 out_lo 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_lo2 out_lo 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
 xatt_hi rr_hi att_hi 0 ls_atten
 xsw_hi att_hi hold_hi phim_hi phid_hi 0 ls_switch
 vih_hi hold_hi holdc_hi 0
 xch_hi holdc_hi 0 ls_holdcap
-xcin_hi holdc_hi 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xota_hi hold_hi out_hi out_hi pbias pd vdd 0 ls_ota
+xcadc_hi1 out_hi 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_hi2 out_hi 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
 .options reltol=1e-5 abstol=1e-15 chgtol=1e-18
 .save v(hold_lo) v(hold_hi) v(att_lo) v(att_hi) i(vih_lo) i(vih_hi)

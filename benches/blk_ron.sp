@@ -1,7 +1,7 @@
 blk_ron: on-resistance of the main switch over the input range
 * Three copies of ls_switch with the main switch on (phi_m = vdd through 20 Ohm) and the dummy off
 * (phi_d = 0 through 20 Ohm). att is fed at 0.2, 0.4 and 0.6 V through 50 Ohm; hold carries its real
-* load (ls_holdcap and the buffer's input stand-in) and a 50 uA sink, so the switch passes a small
+* load (ls_holdcap and the buffer, ls_ota) and a 50 uA sink, so the switch passes a small
 * current (about 1 mV across it). Ron = (att - hold) / 50 uA, 20 ns into a transient.
 * Prints ron_ohm at each level and dron_ohm = max - min over the three (dRon over 0.2 to 0.6 V).
 
@@ -24,10 +24,19 @@ xsw_3 att_3 hold_3 phim_s phid_s 0 ls_switch
 xch_1 hold_1 0 ls_holdcap
 xch_2 hold_2 0 ls_holdcap
 xch_3 hold_3 0 ls_holdcap
-* stand-ins for the buffer's input: 0.1 pF kit MIMs
-xcin_1 hold_1 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xcin_2 hold_2 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
-xcin_3 hold_3 0 sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+* the hold node's real load: the buffer (ls_ota in unity gain, out on the ADC's 2 pF of kit MIM),
+* biased by one ls_bias with pd low through 100 Ohm
+xbias pd pbias vdd 0 ls_bias
+rpdn pd 0 100
+xota_1 hold_1 out_1 out_1 pbias pd vdd 0 ls_ota
+xota_2 hold_2 out_2 out_2 pbias pd vdd 0 ls_ota
+xota_3 hold_3 out_3 out_3 pbias pd vdd 0 ls_ota
+xcadc_11 out_1 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_12 out_1 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_21 out_2 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_22 out_2 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_31 out_3 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+xcadc_32 out_3 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 * the test current
 is1 hold_1 0 50u
 is2 hold_2 0 50u

@@ -27,13 +27,13 @@ xschem/gen_leaf_cells.py, committed beside them); the chain above them is netlis
 ## Results
 
 Every figure is from the schematic (xschem netlists with the kit's junction areas and estimated wire
-loads; no layout is drawn yet, and the model does not exist yet). "run 4" is `signoff run
+loads; no layout is drawn yet, and the model does not exist yet). "run 5" is `signoff run
 signoff/letsample.toml` of 2026-12-25 on this tree: benches at tt, ss_cold (ss, 1.62 V, -20 C), ss_hot
 (ss, 1.62 V, 105 C) and ff_hot (ff, 1.98 V, 105 C), 30 fixed-seed mismatch samples where a row has
 them. Its verdict is SIGNOFF OPEN: every transistor row below is met at every corner; what is open is
 listed in signoff/pending.
 
-| row | limit | tt (run 4, schematic) | worst corner (run 4, schematic) |
+| row | limit | tt (run 5, schematic) | worst corner (run 5, schematic) |
 |---|---|---|---|
 | function_tt: held sample less half the rail, staircase | +-5 mV | -0.56 to +0.19 mV | (tt only) |
 | function: the same at every corner | +-5 mV | -0.56 to +0.19 mV | -1.39 mV at ff_hot |

@@ -1,8 +1,10 @@
 # letsample: design notes
 
-One note for each design failure met, with its cause and its fix. Figures are from the schematic
-(xschem netlists with the kit's junction areas and the cells' estimated wire loads), from the block
-bench and corner named in each note.
+One note for each design failure met, with its cause and its fix. Every figure is from the
+schematic (xschem netlists with the kit's junction areas and the cells' estimated wire loads), from
+the bench and corner named in the note. A figure marked "run 5" is from the `signoff run` named in
+README.md; every other figure (the failures themselves, and fixes that later changes superseded)
+is from a development run of that bench, made before the fix or between fixes and not kept.
 
 ## ls_atten and ls_switch
 
@@ -18,7 +20,8 @@ real buffer loads hold). C0 is not in the architecture's first-cut table; it is 
 
 **dRon 28 Ohm at ss_cold with a main switch of 8 x 10 um.** (blk_ron)
 Cause: little gate overdrive at 0.6 V in with a 1.62 V supply at -20 C.
-Fix: 12 x 10 um (dummy 6 x 10 um): 18.7 Ohm at ss_cold, under the 20 Ohm that THD allows.
+Fix: 12 x 10 um (dummy 6 x 10 um): 18.7 Ohm at ss_cold (run 5), under the 20 Ohm that THD
+allows.
 
 **Resistor ratio sigma 0.19 % with four short segments in series, at 115 um2 a resistor.**
 (hand calculation from the kit's mismatch terms)
@@ -28,25 +31,30 @@ Fix: fewer, longer segments (5.73 x 24.6 um) in two parallel strings of two: 0.0
 
 **Attenuator time constant 5.3 to 5.6 ns at the ss corners with C1 = C2 = 1.66 pF.** (blk_switch)
 Cause: too much capacitance on att.
-Fix: the rail-pin capacitor C0 let C1 = C2 shrink to 1.14 pF: 4.88 ns at ss_hot.
+Fix: the rail-pin capacitor C0 let C1 = C2 shrink to 1.14 pF: 4.88 ns at ss_hot. The last note
+below raised C1 = C2 again, and the time constant with it (5.26 ns at ss_hot, run 5).
 
 ## ls_clkgen, ls_clkdrv and ls_testgate
 
 **The clock path drew 6.6 uA in power-down at ff_hot.** (blk_clk)
 Cause: an off pfet_01v8 of L = 0.15 leaks about 100 nA/um at ff and 105 C.
 Fix: every pfet in both cells has L >= 0.25 (under 0.01 nA/um): 9.9 nA, while the main gate's
-fall at ss_cold stays at 29.7 V/ns into the first-cut 8 x 10 um switch.
+fall at ss_cold stayed at 29.7 V/ns into the first-cut 8 x 10 um switch. Into the final 12 x 10 um
+switch: 6.9 nA at ff_hot and 24.3 V/ns at ss_cold (run 5).
 
 **ls_testgate leaked 187 nA at ff_hot (b at vdd, a at 0.2 V).** (blk_testgate)
 Cause: the same pfet leakage, in the pass pfet MTP of L = 0.15.
-Fix: MTP L = 0.25: 0.12 nA, Ron unchanged (461 Ohm at 0.6 V, ff_hot; 1.29 kOhm at ss_cold).
+Fix: MTP L = 0.25: 0.12 nA, Ron unchanged (461 Ohm at 0.6 V, ff_hot; 1.29 kOhm at ss_cold;
+run 5).
 
 **The dummy's gate rose at half the main gate's fall rate (14 against 26 V/ns, ss_cold).**
 (blk_clk)
 Cause: the dummy chain's last pfet, scaled to half the load, is in triode near the top of the
 turn-off window.
 Fix: the dummy's last pfet as wide as the main's (54 um), third stage 6/18 um: about 80 % of the
-main's rate at ss_cold, equal at ff_hot.
+main's rate at ss_cold into the first-cut switch; 18.0 against 24.3 V/ns (74 %) into the final
+12 x 10 um switch (blk_clk's slew_d_vns, run 5). Its channel charge comes from hold whatever its
+edge, so the dummy was not widened further.
 
 **blk_clk read the wrong phi_d edge at ss_cold.** (blk_clk)
 Cause: the operating point failed, the NOR latch started with phi_d low, and counting from t = 0
@@ -70,10 +78,10 @@ the same kind as RL), so that the lift is I R of like resistors: the spread is n
 
 **Phase margin 50 deg with a 160 um2 mirror and 3 pF of Miller capacitance.** (ota_loop)
 Cause: the mirror pole and the second stage's gate load. Fix: 45 um2 mirror devices, M5 L = 0.75,
-Rz 0.95 kOhm: at least 66 deg at every corner, gate off and on.
+Rz 0.95 kOhm: at least 66.3 deg at every corner, gate off and on (run 5).
 
 **Start-up took 300 ns.** (startup)
-Cause: L = 1 pfet copies put 4 pF on pbias. Fix: 2.5/0.5 um units: 171 ns at tt.
+Cause: L = 1 pfet copies put 4 pF on pbias. Fix: 2.5/0.5 um units: 171 ns at tt (run 5).
 
 **The start-up stayed on and the reference ran 36 % high.** (startup)
 Cause: a single 0.42/8 um pull-down outsank the sense pfet (0.42/20 um leaves the model's bins at ss).
@@ -101,7 +109,7 @@ Cause: the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) adds to the
 the attenuator's first C1 = C2 = 1.14 pF had been matched against with a 0.1 pF stand-in, so the hold
 side took more than half of the channel charge.
 Fix: C1 = C2 = 1.42 pF (five units a side): pedestal -1.27 to -0.39 mV at ff_hot, -0.41 to
-+0.03 mV at tt (run 4). blk_switch now loads hold with ls_ota itself and drives the switch with
++0.03 mV at tt (run 5). blk_switch now loads hold with ls_ota itself and drives the switch with
 ls_clkgen and ls_clkdrv, so that its residue is the chain's. The larger C1 and C2 lengthen the
-attenuator's time constant to 5.3 ns at ss_hot, over its 5 ns target (signoff/pending); settle
-still meets its row with 0.037 mV.
+attenuator's time constant to 5.26 ns at ss_hot, over its 5 ns target (signoff/pending); settle
+still meets its row with 0.037 mV (run 5).
