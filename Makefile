@@ -1,5 +1,6 @@
 # letsample: builds everything from source into build/ (never committed).
 #   make netlist   xschem leaf cells -> build/netlist/CELL.spice (in sequence)
+#   make layout    Magic Tcl scripts of the drawn cells -> build/layout/CELL.gds
 #   make sim       the main job: every bench at tt, then the results table
 #   make test      pytest, then `signoff run` on each configuration, then signoff/pending
 #   make clean
@@ -9,16 +10,19 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ls_atten ls_switch ls_holdcap ls_clkgen ls_clkdrv ls_ota ls_bias ls_testgate
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # every bench of the main configuration, in its order
 BENCHES = $(shell python3 -c 'import tomllib; \
   print(" ".join(b["name"] for b in tomllib.load(open("signoff/letsample.toml", "rb"))["bench"]))')
 
-.PHONY: all netlist sim test pytest signoff pending clean
+.PHONY: all netlist layout sim test pytest signoff pending clean
 .NOTPARALLEL:
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -32,13 +36,23 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* is missing or has no .subckt"; rm -f $@; exit 1; }
 
+# Each drawn cell is one Magic Tcl script, run in build/layout/; it writes CELL.gds there.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout of $* wrote no GDS (build/layout/$*.log)"; exit 1; }
+
 # The main job: every bench at the typical corner, then the table of results.
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/letsample.toml $(BENCHES) --corner tt --out build/signoff/sim
 	@cat build/signoff/sim/spec/table.md
 
 # The tests: pytest, then the whole sign-off of each configuration, then the open items.
-test: netlist
+test: netlist layout
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending
@@ -46,7 +60,7 @@ test: netlist
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 pending:

@@ -55,7 +55,7 @@ listed in signoff/pending.
 | startup_slow (the project's own): bias starts on 1 us and 10 us ramps | >= 0.95 | 1.00 | 1.00 |
 
 The project's own stretch rows (block benches for the design review's findings) and their figures
-are in docs/review.md; the design's failures so far, with cause and fix, in docs/design-notes.md.
+are in doc/design_review.rst; the design's failures so far, with cause and fix, in doc/design-notes.md.
 
 ## Commands
 
