@@ -71,6 +71,7 @@ if t13 > 0 & t06 > t13
   echo "slew_vns = $&slew"
 else
   echo "error: phi_m fall slew not measured"
+  quit 1
   set fail = 1
 end
 * the dummy's gate rises through the same window: its edge is matched to the main's fall
@@ -79,6 +80,7 @@ if u06 > 0 & u13 > u06
   echo "slew_d_vns = $&slewd"
 else
   echo "error: phi_d rise slew not measured"
+  quit 1
   set fail = 1
 end
 if tmf > 0 & tdr > tmf
@@ -86,6 +88,7 @@ if tmf > 0 & tdr > tmf
   echo "t_nov_ns = $&nov"
 else
   echo "error: phi_d does not rise after phi_m falls"
+  quit 1
   set fail = 1
 end
 if tdf > 0 & tmr > tdf
@@ -93,6 +96,7 @@ if tdf > 0 & tmr > tdf
   echo "t_nov2_ns = $&nov2"
 else
   echo "error: phi_m does not rise after phi_d falls"
+  quit 1
   set fail = 1
 end
 if ia < 0
@@ -100,6 +104,7 @@ if ia < 0
   echo "p_clk_uw = $&p"
 else
   echo "error: supply current not measured"
+  quit 1
   set fail = 1
 end
 
@@ -138,6 +143,7 @@ if ipd < 1
   echo "i_pd_na = $&ipdna"
 else
   echo "error: power-down current not measured"
+  quit 1
   set fail = 1
 end
 if $fail = 1

@@ -64,6 +64,9 @@ if il < 1e20 & v0 < 1e20 & v1 < 1e20
   let dmv = (v1 - v0) * 1000
   echo "i_off_na = $&ina"
   echo "droop_mv = $&dmv"
+else
+  echo "error: a measurement failed (il < 1e20 & v0 < 1e20 & v1 < 1e20)"
+  quit 1
 end
 let il = bad
 let v0 = bad
@@ -76,6 +79,9 @@ if il < 1e20 & v0 < 1e20 & v1 < 1e20
   let dmv = (v1 - v0) * 1000
   echo "i_off_na = $&ina"
   echo "droop_mv = $&dmv"
+else
+  echo "error: a measurement failed (il < 1e20 & v0 < 1e20 & v1 < 1e20)"
+  quit 1
 end
 .endc
 .end

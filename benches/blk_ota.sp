@@ -5,7 +5,8 @@ letsample blk_ota: ls_ota as a unity-gain follower, follower error, open-loop ga
 * last 0.2 us. The loop out -> inn runs through vbrk (0 V): in .ac it injects in series, and
 * at 1 Hz, where inn draws no current, -v(out)/v(inn) is the open-loop gain.
 * Figures: ferr_mv (0.2 V, then 0.6 V), a0_db (out at 0.2 V, then 0.6 V),
-* sr_vus (rising, then falling: the steepest slope of out in the 0.4 V step), p_ota_mw (ls_ota alone).
+* sr_vus (rising, then falling: the steepest slope of out in the 0.4 V step), p_ota_mw (ls_ota alone),
+* pair_margin_mv (Vds - Vdsat of M1, then M2, with 0.2 V in).
 
 .option reltol=1e-5
 vdd vdd 0 {vdd}
@@ -34,6 +35,11 @@ let a0_hi = -1e30
 op
 ac dec 5 1 10
 let a0_lo = db(-v(out)[0]/v(inn)[0])
+* read the pair's margin at 0.2 V in
+let pm1 = 1000*(abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let pm2 = 1000*(abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "pair_margin_mv = $&pm1"
+echo "pair_margin_mv = $&pm2"
 alter vin dc = 0.6
 op
 ac dec 5 1 10
@@ -55,27 +61,48 @@ meas tran iota avg i(vmeas) from=0.5u to=2u
 meas tran vddv avg v(vdd) from=0.5u to=2u
 if ferr_lo > -1e29
   echo "ferr_mv = $&ferr_lo"
+else
+  echo "error: a measurement failed (ferr_lo > -1e29)"
+  quit 1
 end
 if ferr_hi > -1e29
   echo "ferr_mv = $&ferr_hi"
+else
+  echo "error: a measurement failed (ferr_hi > -1e29)"
+  quit 1
 end
 if a0_lo > -1e29
   echo "a0_db = $&a0_lo"
+else
+  echo "error: a measurement failed (a0_lo > -1e29)"
+  quit 1
 end
 if a0_hi > -1e29
   echo "a0_db = $&a0_hi"
+else
+  echo "error: a measurement failed (a0_hi > -1e29)"
+  quit 1
 end
 if srr > -1e29
   let sr_r = srr/1e6
   echo "sr_vus = $&sr_r"
+else
+  echo "error: a measurement failed (srr > -1e29)"
+  quit 1
 end
 if srf < 1e29
   let sr_f = -srf/1e6
   echo "sr_vus = $&sr_f"
+else
+  echo "error: a measurement failed (srf < 1e29)"
+  quit 1
 end
 if iota > -1e29
   let p_ota = iota*vddv*1000
   echo "p_ota_mw = $&p_ota"
+else
+  echo "error: a measurement failed (iota > -1e29)"
+  quit 1
 end
 .endc
 .end

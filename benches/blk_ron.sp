@@ -66,6 +66,9 @@ foreach k 1 2 3
     if ron < rmin
       let rmin = ron
     end
+  else
+    echo "error: a measurement failed (va < 1e20 & vh < 1e20)"
+    quit 1
   end
 end
 if nok = 3

@@ -89,6 +89,9 @@ foreach c a p m
       let th = tf + 20e-9
       meas tran va find v(att_$c) at=$&ta
       meas tran vh find v(hold_$c) at=$&th
+    else
+      echo "error: a measurement failed (tf < 1e20)"
+      quit 1
     end
     if va < 1e20 & vh < 1e20
       let r = (vh - va) * 1000
@@ -101,6 +104,9 @@ foreach c a p m
       if ci = 3
         echo "residue_cminus_mv = $&r"
       end
+    else
+      echo "error: a measurement failed (va < 1e20 & vh < 1e20)"
+      quit 1
     end
     if ci = 1 & va < 1e20
       let vr = bad
@@ -108,6 +114,9 @@ foreach c a p m
       if vr < 1e20
         let e = (va - vr / 2) * 1000
         echo "att_err_mv = $&e"
+      else
+        echo "error: a measurement failed (vr < 1e20)"
+        quit 1
       end
     end
   end
@@ -124,10 +133,16 @@ if v0 < 1e20 & v1 < 1e20
   let l01 = v1 + 0.01 * (v0 - v1)
   meas tran t10 when v(hold_a)=$&l10 fall=1 td=101n
   meas tran t01 when v(hold_a)=$&l01 fall=1 td=101n
+else
+  echo "error: a measurement failed (v0 < 1e20 & v1 < 1e20)"
+  quit 1
 end
 if t10 < 1e20 & t01 < 1e20
   let tau = (t01 - t10) / ln(10) * 1e9
   echo "tau_ns = $&tau"
+else
+  echo "error: a measurement failed (t10 < 1e20 & t01 < 1e20)"
+  quit 1
 end
 let v0 = bad
 let v1 = bad
@@ -140,10 +155,16 @@ if v0 < 1e20 & v1 < 1e20
   let l01 = v1 + 0.01 * (v0 - v1)
   meas tran t10 when v(hold_a)=$&l10 rise=1 td=301n
   meas tran t01 when v(hold_a)=$&l01 rise=1 td=301n
+else
+  echo "error: a measurement failed (v0 < 1e20 & v1 < 1e20)"
+  quit 1
 end
 if t10 < 1e20 & t01 < 1e20
   let tau = (t01 - t10) / ln(10) * 1e9
   echo "tau_ns = $&tau"
+else
+  echo "error: a measurement failed (t10 < 1e20 & t01 < 1e20)"
+  quit 1
 end
 * rail current at 1.2 V, while the switch is open (attenuator alone)
 let ir = bad
@@ -151,6 +172,9 @@ meas tran ir avg i(vira) from=360n to=398n
 if ir < 1e20
   let iua = ir * 1e6
   echo "i_rail_ua = $&iua"
+else
+  echo "error: a measurement failed (ir < 1e20)"
+  quit 1
 end
 .endc
 .end

@@ -5,7 +5,8 @@ letsample ota_loop: loop gain of the ls_ota buffer into its load, Tian's method
 * (vi ac 1, then ii ac 1) give the loop gain T by Tian's formula, with vp = v(inn) and
 * ip = i(vi):  T = -1 / (1 - 1 / (2 (ip1 vp2 - vp1 ip2) + vp1 + ip2)).
 * Four cases: out at 0.2 and 0.6 V (set by the DC at inp), test gate off and on.
-* Figures: pm_deg and ugf_mhz, four each (0.2 off, 0.6 off, 0.2 on, 0.6 on).
+* Figures: pm_deg and ugf_mhz, four each (0.2 off, 0.6 off, 0.2 on, 0.6 on). A case with no
+* unity-gain crossing ends the run with status 1, so that it fails rather than goes unjudged.
 
 vdd vdd 0 {vdd}
 vpd pdi 0 0
@@ -63,7 +64,8 @@ foreach gon 0 1
       echo "pm_deg = $&pm"
       echo "ugf_mhz = $&ugf"
     else
-      echo "case: out $vv V, test gate on = $gon: no unity-gain crossing found"
+      echo "error: out $vv V, test gate on = $gon: no unity-gain crossing found"
+      quit 1
     end
   end
 end

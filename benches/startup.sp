@@ -63,6 +63,9 @@ foreach cs 1 2
     let iua = ifin*1e6
     echo "case $cs (1: pd release, 2: 100 ns ramp): final reference current $&iua uA"
     echo "t_start_ns = $&ts"
+  else
+    echo "error: case $cs: the reference settled before its own start"
+    quit 1
   end
 end
 .endc

@@ -106,9 +106,27 @@ def droop_mv(t, out, start, span=1e-6):
     return 1e3 * (value_at(t, out, start + ADC_DELAY + span) - value_at(t, out, start + ADC_DELAY))
 
 
-def settle_error_mv(t, out, start, final_at=100e-9):
-    """out at the ADC instant less out `final_at` into the same hold, in mV."""
-    return 1e3 * (value_at(t, out, start + ADC_DELAY) - value_at(t, out, start + final_at))
+def settle_errors_mv(t, rail, out, starts, min_steady=6, step_v=0.1, same_v=0.01):
+    """Settling error of each hold that follows a rail step, in mV.
+
+    A step is a change of more than `step_v` in the rail, read 1 ns before hold begins, from one
+    hold to the next. The hold after it is compared, at the ADC instant, with the last hold of the
+    run of holds at the same level (within `same_v`) that follows, which is the steady state; that
+    run must be at least `min_steady` holds long."""
+    levels = [value_at(t, rail, s - PED_LEAD) for s in starts]
+    errors = []
+    for i in range(1, len(starts)):
+        if abs(levels[i] - levels[i - 1]) <= step_v:
+            continue
+        j = i
+        while j + 1 < len(starts) and abs(levels[j + 1] - levels[i]) <= same_v:
+            j += 1
+        if j - i < min_steady:
+            raise MeasureError(f"the step at {starts[i] * 1e9:.1f} ns is followed by {j - i} "
+                               f"steady holds, {min_steady} needed")
+        errors.append(1e3 * (value_at(t, out, starts[i] + ADC_DELAY)
+                             - value_at(t, out, starts[j] + ADC_DELAY)))
+    return errors
 
 
 def first_valid_ns(instants, values, t_release, reference, tol_mv=0.2):

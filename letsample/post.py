@@ -75,12 +75,12 @@ def droop(args):
 
 
 def settle(args):
-    w = _table("settle", ["phim", "out"])
-    starts = [s for s, length in measure.hold_lengths(w["time"], w["phim"], _vdd())
-              if 105e-9 <= length < 1e-6]
-    if len(starts) != args.expect:
-        raise measure.MeasureError(f"{len(starts)} stretched holds, {args.expect} expected")
-    return [("err_mv", measure.settle_error_mv(w["time"], w["out"], s)) for s in starts]
+    w = _table("settle", ["phim", "rail", "out"])
+    starts = _holds_after(w, _vdd(), 0.0)
+    errors = measure.settle_errors_mv(w["time"], w["rail"], w["out"], starts)
+    if len(errors) != args.expect:
+        raise measure.MeasureError(f"{len(errors)} rail steps, {args.expect} expected")
+    return [("err_mv", e) for e in errors]
 
 
 def thd(args):
