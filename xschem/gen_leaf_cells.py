@@ -119,7 +119,8 @@ def holdcap():
               "(1.78 fF/um2 and 0.055 um at cap low, 2.23 fF/um2 and 0.245 um at cap high); it has no\n"
               "perimeter term. One %.2f x %.2f um unit is %.0f fF: %.2f pF in all (%.2f pF at cap low,\n"
               "%.2f pF at cap high). kT/C at 27 C: 45 uV rms. Square units of one size, each its own\n"
-              "instance (no m=), so that a common layout can place them around the switch.\n%s"
+              "instance (no m=). The layout rings them with 16 dummy units, both plates on vss,\n"
+              "which LVS drops.\n%s"
               % (CH_N, CH_UNIT, CH_UNIT, cu * 1e15, CH_N * cu * 1e12,
                  CH_N * 1.78e-15 * (CH_UNIT + 0.055) ** 2 * 1e12,
                  CH_N * 2.23e-15 * (CH_UNIT + 0.245) ** 2 * 1e12, GEN), 0, -560, 0.3)

@@ -10,7 +10,8 @@ Kit model: C = Ca (W + dW)(L + dW): Ca = 2.00 fF/um2 and dW = 0.15 um at nominal
 (1.78 fF/um2 and 0.055 um at cap low, 2.23 fF/um2 and 0.245 um at cap high); it has no
 perimeter term. One 11.03 x 11.03 um unit is 250 fF: 2.00 pF in all (1.75 pF at cap low,
 2.27 pF at cap high). kT/C at 27 C: 45 uV rms. Square units of one size, each its own
-instance (no m=), so that a common layout can place them around the switch.
+instance (no m=). The layout rings them with 16 dummy units, both plates on vss,
+which LVS drops.
 Typed out by gen_leaf_cells.py beside it: edit the sizes there.} 0 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -300 0 0 {name=p1 lab=hold}
 C {devices/iopin.sym} 0 -270 0 0 {name=p2 lab=vss}
