@@ -113,3 +113,36 @@ Fix: C1 = C2 = 1.42 pF (five units a side): pedestal -1.27 to -0.39 mV at ff_hot
 ls_clkgen and ls_clkdrv, so that its residue is the chain's. The larger C1 and C2 lengthen the
 attenuator's time constant to 5.26 ns at ss_hot, over its 5 ns target (signoff/pending); settle
 still meets its row with 0.037 mV (run 5).
+
+## ls_holdcap
+
+The figures in this section are from the extracted layout of layout/ls_holdcap.tcl: the wiring
+capacitance from `signoff extract signoff/ls_holdcap.toml ls_holdcap`, and CH from the ch_cap bench
+of signoff/ls_holdcap.toml, at the corner named. "Final" is the final `signoff run
+signoff/ls_holdcap.toml`.
+
+![ls_holdcap layout](figures/ls_holdcap_layout.png)
+
+The drawn cell (`make layout`, layout/ls_holdcap.tcl): the 8 units of CH in the middle 4 x 2, a ring
+of 16 dummy units, the hold trunk in the channel between the two active rows.
+
+**CH read 2.38 pF at ss_cold with the generator's full top-plate contact.** (ch_cap, ss_cold;
+bound 2.3 pF)
+Cause: Magic counts met4 over met3 as wiring capacitance even inside a MIM unit, where the MIM's
+own top plate lies between the two metals. With the full contact, met4 covers each unit's whole
+plate, and hold carried 114 fF of wiring capacitance, about 12 fF a unit.
+Fix: each unit's top-plate contact is a 0.32 um strip (the generator's ccov 3), and the stub to
+the hold trunk continues that strip. One unit alone then carries 2.1 fF instead of 12.5 fF (an
+extraction of the generated unit by itself), and hold's wiring is 24.7 fF (final).
+
+**The hold trunk over the met3 sheet left CH 2 fF over its bound at cap high.** (extraction of a
+variant; sum by hand)
+Cause: a 0.5 um met4 trunk over the vss sheet of bottom plates: 33.7 fF of wiring, so 2.268 +
+0.034 = 2.302 pF at ss_cold.
+Fix: the sheet is open along the channel between the active rows, and the trunk runs there over
+a met1 shield on vss: 24.7 fF.
+
+Note that the 8 units alone give 1.7498 pF at cap low (ch_cap, ff_hot, schematic), just under the
+1.75 pF bound, so hold's wiring is what meets it: 1.7745 pF at ff_hot, 2.0246 pF at tt and
+2.2926 pF at ss_cold (final). Any change to the hold wiring must keep its extracted capacitance
+between about 0.3 fF and 32 fF.
