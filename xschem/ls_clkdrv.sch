@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 T {ls_clkdrv: switch drivers. Four inverters from m to phi_m (the main switch's gate) and four from d
-to phi_d (the dummy's gate); even counts, so phi_m follows m and phi_d follows d. The last two stages
-of each chain sit beside the switch. Load: the main, 8 x 10 um nfet_01v8 at L = 0.15 (about 0.15 pF of
-gate), and the dummy, 4 x 10 um. Main gate fall >= 15 V/ns from 1.3 to 0.6 V at ss_cold; the dummy's
-rise is matched to it; both chains have the same input stage, so m and d see equal loads and the
-non-overlap made in ls_clkgen reaches the gates unchanged. Every pfet is L = 0.25: at ff_hot a
-pfet_01v8 of L = 0.15 leaks about 100 nA/um when off, at L = 0.25 under 0.01 nA/um.} 0 -760 0 0 0.3 0.3 {}
+to phi_d (the dummy's gate); even counts, so phi_m follows m and phi_d follows d. Load: the main,
+12 x 10 um nfet_01v8 at L = 0.15 (about 0.13 pF of gate), and the dummy, 6 x 10 um. Main gate fall
+>= 15 V/ns from 1.3 to 0.6 V at every corner; the dummy's rise is matched to it; both chains have
+the same input stage, so m and d see equal loads and the non-overlap made in ls_clkgen reaches the
+gates unchanged. Every pfet is L = 0.25: at ff_hot a pfet_01v8 of L = 0.15 leaks about 100 nA/um
+when off, at L = 0.25 under 0.01 nA/um. Drawn in layout/ls_clkdrv.tcl, so the wire loads come from
+extraction.}} 0 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -540 0 0 {name=p1 lab=m}
 C {devices/ipin.sym} 0 -510 0 0 {name=p2 lab=d}
 C {devices/opin.sym} 0 -480 0 0 {name=p3 lab=phi_m}
@@ -333,18 +334,3 @@ C {devices/lab_pin.sym} 1420 330 0 1 {name=l61 lab=phi_d}
 C {devices/lab_pin.sym} 1380 360 0 0 {name=l62 lab=dc}
 C {devices/lab_pin.sym} 1420 390 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1420 360 0 1 {name=l64 lab=vss}
-T {Estimated wire loads (lost once drawn): m and d run from ls_clkgen
-to this cell (about 100 um, 20 fF each); phi_m and phi_d run from the
-last stages to the switch beside them (about 50 um, 10 fF each).} 1900 -420 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 -280 0 0 {name=Cw_m value=20f m=1}
-C {devices/lab_pin.sym} 1960 -310 0 1 {name=l65 lab=m}
-C {devices/lab_pin.sym} 1960 -250 0 1 {name=l66 lab=vss}
-C {devices/capa.sym} 2160 -280 0 0 {name=Cw_d value=20f m=1}
-C {devices/lab_pin.sym} 2160 -310 0 1 {name=l67 lab=d}
-C {devices/lab_pin.sym} 2160 -250 0 1 {name=l68 lab=vss}
-C {devices/capa.sym} 1960 -120 0 0 {name=Cw_phi_m value=10f m=1}
-C {devices/lab_pin.sym} 1960 -150 0 1 {name=l69 lab=phi_m}
-C {devices/lab_pin.sym} 1960 -90 0 1 {name=l70 lab=vss}
-C {devices/capa.sym} 2160 -120 0 0 {name=Cw_phi_d value=10f m=1}
-C {devices/lab_pin.sym} 2160 -150 0 1 {name=l71 lab=phi_d}
-C {devices/lab_pin.sym} 2160 -90 0 1 {name=l72 lab=vss}
