@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1380 -300 0 0 {name=l26 lab=mc}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=l27 lab=phi_m}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=l28 lab=vdd}
 T {MNM4: W = 27 (6 fingers), L = 0.15; pulls the main's gate down:
-about 30 V/ns from 1.3 to 0.6 V at ss_cold into 0.15 pF, for THD
+at least 22 V/ns from 1.3 to 0.6 V at the ss corners into the 12 main fingers, for THD
 (the sampling instant moves with the input as (1 + eta) dV / slew).} 1460 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -140 0 0 {name=MNM4
 W=27
