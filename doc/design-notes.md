@@ -113,3 +113,41 @@ Fix: C1 = C2 = 1.42 pF (five units a side): pedestal -1.27 to -0.39 mV at ff_hot
 ls_clkgen and ls_clkdrv, so that its residue is the chain's. The larger C1 and C2 lengthen the
 attenuator's time constant to 5.26 ns at ss_hot, over its 5 ns target (signoff/pending); settle
 still meets its row with 0.037 mV (run 5).
+
+## ls_clkdrv
+
+The two driver chains are drawn by layout/ls_clkdrv.tcl. The dummy chain is the main chain mirrored
+about the shared vss rail, so phi_m and phi_d leave the east edge 1.8 um apart on routes of equal
+length. The cell is 15.82 x 26.2 um (414 um2). You sign it off alone with `signoff run
+signoff/ls_clkdrv.toml`, where DRC (the kit's KLayout deck and Magic's full rules) and LVS are clean
+and drv_slew drives m and d through 50 Ohm with 0.5 ns edges into the gates of 12 main and 6 dummy
+kit nfets of 10/0.15 um. The row's bound is 15 V/ns for the main gate's fall.
+
+| corner | main gate fall, schematic | main gate fall, extracted | dummy gate rise, schematic | dummy gate rise, extracted |
+|---|---|---|---|---|
+| tt | 37.9 V/ns | 34.1 V/ns | 33.8 V/ns | 30.9 V/ns |
+| ss_cold | 27.2 V/ns | 23.8 V/ns | 21.5 V/ns | 19.2 V/ns |
+| ss_hot | 25.0 V/ns | 22.3 V/ns | 21.3 V/ns | 19.2 V/ns |
+| fs_cold | 31.0 V/ns | 27.5 V/ns | 26.2 V/ns | 23.9 V/ns |
+
+The schematic figures are from `signoff sim signoff/ls_clkdrv.toml drv_slew --schematic`, the
+extracted ones from `signoff run signoff/ls_clkdrv.toml` (capacitance only). The extraction puts
+18.3 fF on phi_m, 15.9 fF on phi_d and 17.5 fF on mc, the last main stage's gate, which together
+cost 10 to 12 % of the fall rate.
+
+**Magic's full DRC found 32 via1 faults and the KLayout deck two on the first drawing.**
+(`signoff run signoff/ls_clkdrv.toml --only drc,lvs`)
+Cause: a via1 is 0.26 um wide, wider than the 0.23 um metal1 that the kit's generator puts on each
+source and drain column, so the column did not surround it, and the metal2 straps ended flush with
+their end vias.
+Fix: metal1 is widened to 0.32 um under every via1, and every strap runs 0.03 um past its end vias.
+
+**A second run of the script wrote no GDS ("Failure to read entire subtree").** (`make layout`)
+Cause: `load ls_clkdrv` read the .mag left by the run before, whose device cells had not been
+saved, and the script drew over it.
+Fix: the script starts from `cellname create` and saves every cell by name with `writeall force`.
+
+**`signoff validate` refused the configuration with tt, ss_cold and ss_hot.**
+Cause: an analog configuration needs two extremes of different process, and both slow corners
+are ss.
+Fix: fs_cold is added, where slow pfets raise the last nfet's gate (27.5 V/ns, extracted).
