@@ -110,6 +110,50 @@ def test_pedestal_edge_and_sign():
     assert flipped != pytest.approx(make_cases.PEDESTALS_MV, abs=1e-3)
 
 
+# ---- settle ----------------------------------------------------------------------------
+
+def settle_wave(levels, errors_mv):
+    """phi_m, rail and out over len(levels) periods: the rail takes levels[k] in period k, and
+    out holds half of it, plus errors_mv[k] (mV) in the hold of period k."""
+    t = np.linspace(0.0, len(levels) * make_cases.PERIOD, len(levels) * 2000 + 1)
+    phim = np.array([make_cases._phim(x) for x in t])
+    k = np.minimum((t // make_cases.PERIOD).astype(int), len(levels) - 1)
+    rail = np.array(levels)[k]
+    out = 0.5 * rail + 1e-3 * np.array(errors_mv)[k]
+    return t, phim, rail, out
+
+
+def settle_case(first, second, e_up, e_down, steady=8):
+    levels = [first] * 3 + [second] * steady + [first] * steady
+    errors = [0.0] * len(levels)
+    errors[3], errors[3 + steady] = e_up, e_down
+    return settle_wave(levels, errors)
+
+
+def test_settle_known_answer_in_both_directions():
+    for first, second in ((0.4, 1.2), (1.2, 0.4)):
+        t, phim, rail, out = settle_case(first, second, 0.15, -0.12)
+        starts = [s for s in measure.hold_starts(t, phim, 1.8) if s + measure.ADC_DELAY < t[-1]]
+        got = measure.settle_errors_mv(t, rail, out, starts)
+        # each step against its own steady state, in order and with its sign
+        assert got == pytest.approx([0.15, -0.12], abs=1e-6)
+
+
+def test_settle_needs_a_steady_state():
+    t, phim, rail, out = settle_case(0.4, 1.2, 0.15, -0.12, steady=4)
+    starts = [s for s in measure.hold_starts(t, phim, 1.8) if s + measure.ADC_DELAY < t[-1]]
+    with pytest.raises(measure.MeasureError):
+        measure.settle_errors_mv(t, rail, out, starts)
+
+
+def test_settle_without_rail_fails(tmp_path):
+    t, phim, rail, out = settle_case(0.4, 1.2, 0.15, -0.12)
+    rows = "\n".join(f"{a:.9e} {b:.6e} {c:.6e}" for a, b, c in zip(t, phim, out))
+    (tmp_path / "settle.txt").write_text("time phim out\n" + rows + "\n")
+    rc, figures, err = run_post(tmp_path, "settle", [], "--expect", "2")
+    assert rc != 0 and not figures
+
+
 # ---- picking a worst -------------------------------------------------------------------
 
 @pytest.mark.parametrize("values,key,expect", [
