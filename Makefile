@@ -2,6 +2,7 @@
 #   make netlist   xschem leaf cells -> build/netlist/CELL.spice (in sequence)
 #   make layout    Magic Tcl scripts of the drawn cells -> build/layout/CELL.gds
 #   make sim       the main job: every bench at tt, then the results table
+#   make crossings each block's shortest bench at the corner crossings -> doc/crossings.md
 #   make test      pytest, then `signoff run` on each configuration, then signoff/pending
 #   make clean
 
@@ -19,7 +20,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = $(shell python3 -c 'import tomllib; \
   print(" ".join(b["name"] for b in tomllib.load(open("signoff/letsample.toml", "rb"))["bench"]))')
 
-.PHONY: all netlist layout sim test pytest signoff pending clean
+.PHONY: all netlist layout sim crossings test pytest signoff pending clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -50,6 +51,10 @@ build/layout/%.gds: layout/%.tcl
 sim: netlist layout
 	signoff sim signoff/letsample.toml $(BENCHES) --corner tt --out build/signoff/sim
 	@cat build/signoff/sim/spec/table.md
+
+# Outside CI: the blocks' shortest benches at the corner crossings, recorded with their failures.
+crossings: netlist layout
+	python3 -m letsample.crossings
 
 # The tests: pytest, then the whole sign-off of each configuration, then the open items.
 test: netlist layout

@@ -93,6 +93,37 @@ Cause: its pfet of L = 0.15. Fix: L = 1: under 1.2 nA.
 **A 0.5 pF bypass across the 65 kOhm lift resistor stretched wake to 340 ns.** (dev wake run)
 Cause: a 32 ns time constant on the mirror gate. Fix: 0.1 pF: about 200 ns for bias and buffer.
 
+**Held output off by +0.18 / -0.15 mV at tt and +0.26 / -0.21 mV at ss_hot after a full-scale
+step.** (settle, judged against the steady-state hold, development runs of `signoff sim
+signoff/letsample.toml settle`)
+Cause: the output's 0.4 V step kicked pbias by 3.9 mV through the Cgd of M6 and MT. On about
+3 pF of gates behind ls_bias's diode, pbias recovered with a 22 ns time constant and was still
+0.5 mV off when the hold began, so the tail current, the mirror gate x and the tail node kept
+moving and pulled the floating hold node through the pair's gate capacitance (+0.12 mV between
+2 and 40 ns into hold).
+Fix: ls_ota biases its PMOS sources from a local 18-unit diode MPL (60 uA), fed from pbias by MB1
+and the NMOS turnaround MNB1/MNB2. pl recovers in a few ns, and pbias sees only MB1. settle then
+read -0.009 / +0.0005 mV at tt and within 0.024 mV at ss_hot, ss_cold and fs_cold.
+
+**The pair left saturation with 0.2 V in at ff, 1.62 V, 105 C (-2 mV), and the follower error
+reached -1.21 mV at fs_cold.** (development operating-point runs of ls_ota; thd at fs_cold
+-57.9 dB before the fix)
+Cause: both pair drains sat at Vgs(M5), about 0.64 V, and the n-well lift of the pair's threshold
+shrinks with the supply. At fs_cold the lift also stopped tracking (y - o1 = +21 mV), because M3
+(L = 0.5) and M5 (L = 0.75) ran at different lengths and current densities.
+Fix: M3, M4 and M5 are nfet_01v8_lvt, which lowers the drains by about 0.1 V, and M3/M4 take M5's
+length and current density (4 fingers of 22.5/0.75 at 24 units, M6 120 units), so that
+Vgs(M3) = Vgs(M5). The lift then has to cancel only I3 RS3, and RL is a ratio of like
+resistors (12 x RS3 and 10 % for M3's body effect) fed by a 2-unit bleed. The pair keeps 107 mV
+at ff, 1.62 V, 105 C and 173 mV at fs_cold, y - o1 stays within 5 mV, and thd at fs_cold is
+-77.7 dB.
+
+**ota_loop printed nothing for a case with no unity-gain crossing, so that case went unjudged.**
+Cause: the deck echoed a remark and went on. Fix: such a case ends the run with status 1, which
+signoff counts as a failed run; the block benches that guarded each measure the same way now end
+the same way. A copy of the deck with its sweep stopped at 1 MHz failed as expected (development
+run).
+
 ## ls_core and its benches
 
 **function's error read about +2.9 mV too high at every level.** (function, tt, with the buffer
