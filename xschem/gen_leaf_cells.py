@@ -23,7 +23,6 @@ SW_W = 10.0          # um, every finger of the main switch and of the dummy
 SW_L = 0.15
 SW_MAIN_N = 12       # main fingers: 120 um
 SW_DUMMY_N = SW_MAIN_N // 2
-CW = {"att": "10f", "hold": "12f", "phi_m": "20f", "phi_d": "12f"}   # estimated wire loads
 
 CH_UNIT = 11.03      # um, square hold-cap unit, 250 fF
 CH_N = 8
@@ -97,13 +96,6 @@ def res(name, x, y, w, l, p, m, b, note):
     out += lab(x, y + 30, m, "l" + name + "m")
     out += lab(x - 20, y, b, "l" + name + "b", left=True)
     out += text(note, x - 40, y + 50, 0.15)
-    return out
-
-
-def wire_cap(net, x, y, value):
-    out = "C {devices/capa.sym} %g %g 0 0 {name=Cw_%s value=%s m=1}\n" % (x, y, net, value)
-    out += lab(x, y - 30, net, "lcw" + net + "p")
-    out += lab(x, y + 30, "vss", "lcw" + net + "m")
     return out
 
 
@@ -230,12 +222,8 @@ def switch():
     for i in range(SW_DUMMY_N):
         s += nfet("MD%d" % (i + 1), 200 + 200 * i, 240, SW_W, SW_L, "hold", "phi_d", "hold", "vss",
                   "MD%d: dummy finger %d of %d,\nW = %g, L = %g, S = D = hold\n(half the main's charge)" % (i + 1, i + 1, SW_DUMMY_N, SW_W, SW_L))
-    s += text("Estimated wire loads (lost once the cell is drawn): att and hold about 0.1 mm of\n"
-              "wide metal each, the two gate lines across the fingers.", 1200, 140, 0.2)
-    x = 1200
-    for net, v in CW.items():
-        s += wire_cap(net, x, 260, v)
-        x += 140
+    s += text("No estimated wire loads: the cell is drawn (layout/ls_switch.tcl), and its extracted\n"
+              "netlist carries the wiring capacitance.", 1200, 140, 0.2)
     return s
 
 

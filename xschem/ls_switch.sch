@@ -401,17 +401,5 @@ C {devices/lab_pin.sym} 1220 240 0 1 {name=lMD6b lab=vss}
 T {MD6: dummy finger 6 of 6,
 W = 10, L = 0.15, S = D = hold
 (half the main's charge)} 1140 290 0 0 0.15 0.15 {}
-T {Estimated wire loads (lost once the cell is drawn): att and hold about 0.1 mm of
-wide metal each, the two gate lines across the fingers.} 1200 140 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 260 0 0 {name=Cw_att value=10f m=1}
-C {devices/lab_pin.sym} 1200 230 0 1 {name=lcwattp lab=att}
-C {devices/lab_pin.sym} 1200 290 0 1 {name=lcwattm lab=vss}
-C {devices/capa.sym} 1340 260 0 0 {name=Cw_hold value=12f m=1}
-C {devices/lab_pin.sym} 1340 230 0 1 {name=lcwholdp lab=hold}
-C {devices/lab_pin.sym} 1340 290 0 1 {name=lcwholdm lab=vss}
-C {devices/capa.sym} 1480 260 0 0 {name=Cw_phi_m value=20f m=1}
-C {devices/lab_pin.sym} 1480 230 0 1 {name=lcwphi_mp lab=phi_m}
-C {devices/lab_pin.sym} 1480 290 0 1 {name=lcwphi_mm lab=vss}
-C {devices/capa.sym} 1620 260 0 0 {name=Cw_phi_d value=12f m=1}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=lcwphi_dp lab=phi_d}
-C {devices/lab_pin.sym} 1620 290 0 1 {name=lcwphi_dm lab=vss}
+T {No estimated wire loads: the cell is drawn (layout/ls_switch.tcl), and its extracted
+netlist carries the wiring capacitance.} 1200 140 0 0 0.2 0.2 {}
