@@ -26,7 +26,11 @@ proc strip_nets {kind flip} {
 cellname rename (UNNAMED) ls_switch
 snap internal
 
-# Place the fingers, gate contacts facing the channel between the rows
+# Place the fingers, gate contacts facing the channel between the rows. Metal 1 covers only the
+# outer half of each att strip and the inner half of each hold strip, so that att and hold metal
+# never face each other across a gate. This halves a finger's own att-hold coupling (0.81 against
+# 1.65 fF in Magic's extraction), which carries any move of att in hold onto the hold node, and
+# costs about 5 Ohm in series through local interconnect, nearly the same at every input.
 puts "ls_switch: placing 12 main and 6 dummy fingers"
 set main 0
 set dummy 0
@@ -40,13 +44,23 @@ for {set k 0} {$k < 9} {incr k} {
             set name MD[incr dummy]
         }
         if {$row eq "top"} {
-            box ${x}um ${half_gap}um ${x}um ${half_gap}um
-            magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 0 botc 1
+            set y $half_gap
+            set gates {topc 0 botc 1}
+            set inner +50
+            set outer -50
         } else {
             set y [expr {-$half_gap - 10.57}]
-            box ${x}um ${y}um ${x}um ${y}um
-            magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 topc 1 botc 0
+            set gates {topc 1 botc 0}
+            set inner -50
+            set outer +50
         }
+        if {$kind eq "M"} {
+            set straps [list viadrn $outer viasrc $inner]
+        } else {
+            set straps [list viadrn $inner viasrc $inner]
+        }
+        box ${x}um ${y}um ${x}um ${y}um
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 {*}$gates {*}$straps
         if {[lindex $flipped $k]} {
             select cell $name
             sideways
@@ -86,10 +100,9 @@ for {set k 0} {$k < 9} {incr k} {
 rect m2 -4.8 0.25 8.3 1.05
 rect m2 -4.8 -1.05 8.3 -0.25
 
-# Collect the strips. att strips run out in m1 to a bar beyond each row's outer end, and hold
-# strips drop onto a narrow m2 bus next to the channel: only the hold bus crosses strips of the
-# other net, and att and hold metal never overlap elsewhere. Their coupling adds to the
-# fingers' own drain-source capacitance and is felt on hold whenever att moves in hold.
+# Collect the strips. att strips run out on metal 1 to a bar beyond each row's outer end, and hold
+# strips drop onto a narrow metal 2 bus next to the channel, which is the only place where att and
+# hold metal cross.
 for {set k 0} {$k < 9} {incr k} {
     set nets [strip_nets [lindex $pattern $k] [lindex $flipped $k]]
     foreach net $nets dx {-0.22 0.22} {
@@ -101,14 +114,14 @@ for {set k 0} {$k < 9} {incr k} {
                 rect m1 [expr {$x - 0.13}] [expr {$ya - 0.03}] [expr {$x + 0.13}] [expr {$yb + 0.03}]
                 rect via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
             } else {
-                rect m1 [expr {$x - 0.115}] [expr {$sign * 11.6}] [expr {$x + 0.115}] [expr {$sign * 12.3}]
+                rect m1 [expr {$x - 0.115}] [expr {$sign * 11.4}] [expr {$x + 0.115}] [expr {$sign * 12.3}]
             }
         }
     }
 }
 foreach sign {1 -1} {
     rect m2 -2.0 [expr {$sign * 1.9}] 10.0 [expr {$sign * 2.9}]
-    rect m1 -3.6 [expr {$sign * 12.0}] 11.6 [expr {$sign * 12.6}]
+    rect m1 -3.95 [expr {$sign * 12.0}] 11.95 [expr {$sign * 12.6}]
 }
 
 # Join the two rows at both ends on metal 3, hold inside att
@@ -118,7 +131,7 @@ foreach x1 {-2.0 9.2} {
         rect via2 [expr {$x1 + 0.15}] [expr {$sign * 2.05}] [expr {$x1 + 0.65}] [expr {$sign * 2.75}]
     }
 }
-foreach x1 {-3.6 10.8} {
+foreach x1 {-3.95 11.15} {
     rect m3 $x1 -12.6 [expr {$x1 + 0.8}] 12.6
     foreach sign {1 -1} {
         rect m2 $x1 [expr {$sign * 12.0}] [expr {$x1 + 0.8}] [expr {$sign * 12.6}]
@@ -144,7 +157,7 @@ foreach layer {psc mcon} {
 
 # Label the ports
 foreach {name layer x1 y1 x2 y2} {
-    att   m3 -3.6 -0.4 -2.8 0.4
+    att   m3 -3.95 -0.4 -3.15 0.4
     hold  m3 9.2 -0.4 10.0 0.4
     phi_m m2 -4.8 0.25 -4.2 1.05
     phi_d m2 -4.8 -1.05 -4.2 -0.25

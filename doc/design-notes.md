@@ -34,6 +34,43 @@ Cause: too much capacitance on att.
 Fix: the rail-pin capacitor C0 let C1 = C2 shrink to 1.14 pF: 4.88 ns at ss_hot. The last note
 below raised C1 = C2 again, and the time constant with it (5.26 ns at ss_hot, run 5).
 
+## ls_switch (layout)
+
+The figures in this section are from the extracted layout (`signoff extract signoff/ls_switch.toml
+ls_switch`, Magic's capacitance-only extraction) unless a note names another run.
+
+**att and vss came out shorted in the first extraction.** (signoff extract)
+Cause: the script opened the cell with `load ls_switch`, which read the ls_switch.mag that an
+earlier run had saved in build/layout, so the new drawing was painted over the old one, whose
+substrate ring crossed the moved att bar.
+Fix: the script renames Magic's empty start-up cell to ls_switch and never reads an old one.
+
+**att to hold coupling 28.3 fF.** (signoff extract)
+Cause: 19.8 fF is the fingers' own metal, 1.65 fF a finger (Magic's extraction of one generator
+finger), because the att and hold strips face each other across every gate for their full 10 um.
+The rest came from 2 um wide metal 2 att and hold buses that crossed the other net's strips.
+Fix, first step: att strips run out on metal 1 to a bar beyond each row, and only a 1 um hold bus
+crosses att strips: 22.6 fF. A 0.4 V step on att with the switch open still moved hold by
+3.77 mV (a development deck at tt, not kept: the extracted switch, hold on 2 pF of kit MIM, no
+buffer); the schematic, which has no such coupling, moved it by 0.001 mV.
+Fix, second step: the generator draws metal 1 over only the outer half of each att strip and the
+inner half of each hold strip (viadrn and viasrc at 50 % coverage, anchored at opposite ends), so
+that att and hold metal no longer face each other: 0.81 fF a finger, and 11.9 fF in all once the att
+straps moved 0.35 um further from the hold straps. The same deck then gave 2.03 mV (at 12.1 fF).
+The cost is about 5 Ohm in series through local interconnect and diffusion, which the
+capacitance-only extraction does not show: 4.7 Ohm at 0.2 V and 5.0 Ohm at 0.6 V in at ss_cold in a
+distributed model of one finger (20 segments, 64 Ohm/um along each strip; a development run, not
+kept), so dRon grows by about 0.3 Ohm. Note that the chain will still see about 0.45 % of any move
+of att during hold (11.9 fF against 2 pF and the buffer's 0.6 to 0.7 pF): the function bench, whose
+rail changes 5 ns into each hold, must be run again with the extracted switch.
+
+**Magic found 288 metal 1 overlaps of via 1 under 0.03 um, then 16 local interconnect overlaps
+of poly contact under 0.08 um.** (make layout, Magic's full rules)
+Cause: a via 1 needs 0.26 um of metal 1, wider than the generator's 0.23 um strips, and the
+contacts that tie the end poly to the ring had local interconnect on one side only.
+Fix: metal 1 is widened to 0.26 um around each via, and the local interconnect covers each poly
+contact with 0.08 um to spare at both ends.
+
 ## ls_clkgen, ls_clkdrv and ls_testgate
 
 **The clock path drew 6.6 uA in power-down at ff_hot.** (blk_clk)
