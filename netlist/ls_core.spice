@@ -9,7 +9,8 @@
 * Ports: the analog pins of ls_top (vdd vss rail clk pd out tline) and the three sequencer nets that
 * act on the chain (seq_en seq_track test_sw). ls_top adds ls_seq, which alone uses test, hcnt[7:0]
 * and drives tdone; until it exists, normal-mode benches tie the three nets at their reset levels
-* (all 0). The leaf cells carry their own estimated wire loads (Cw_*).
+* (all 0). The cells still schematic carry their own estimated wire loads (Cw_*); ls_switch,
+* ls_holdcap and ls_clkdrv are drawn, and signoff simulates their extracted netlists.
 .subckt ls_core vdd vss rail clk pd out tline seq_en seq_track test_sw
 xatt   rail att vss                          ls_atten
 xsw    att hold phi_m phi_d vss              ls_switch
