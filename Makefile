@@ -2,6 +2,7 @@
 #   make netlist   xschem leaf cells -> build/netlist/CELL.spice (in sequence)
 #   make layout    Magic Tcl scripts of the drawn cells -> build/layout/CELL.gds
 #   make sim       the main job: every bench at tt, then the results table
+#   make figures   pictures of the drawn cells -> doc/figures/CELL_layout.png
 #   make crossings each block's shortest bench at the corner crossings -> doc/crossings.md
 #   make test      pytest, then `signoff run` on each configuration, then signoff/pending
 #   make clean
@@ -20,7 +21,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = $(shell python3 -c 'import tomllib; \
   print(" ".join(b["name"] for b in tomllib.load(open("signoff/letsample.toml", "rb"))["bench"]))')
 
-.PHONY: all netlist layout sim crossings test pytest signoff pending clean
+.PHONY: all netlist layout figures sim crossings test pytest signoff pending clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -46,6 +47,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "layout of $* wrote no GDS (build/layout/$*.log)"; exit 1; }
+
+# Pictures of the drawn cells, rendered from the built GDS with the kit's layer colours.
+figures: layout
+	@mkdir -p doc/figures
+	for c in $(DRAWN); do klayout -zz -r layout/render.py -rd gds=build/layout/$$c.gds \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -rd png=doc/figures/$${c}_layout.png || exit 1; done
 
 # The main job: every bench at the typical corner, then the table of results.
 sim: netlist layout

@@ -47,7 +47,9 @@ xota_hi hold_hi out_hi out_hi pbias pd vdd 0 ls_ota
 xcadc_hi1 out_hi 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_hi2 out_hi 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
-.options reltol=1e-5 abstol=1e-15 chgtol=1e-18
+* abstol 1e-14 A is 1e-5 of the nanoamperes read; 1e-15 stalled the step at phi_d's edge at ss,
+* 1.98 V, 105 C
+.options reltol=1e-5 abstol=1e-14 chgtol=1e-16
 .save v(hold_lo) v(hold_hi) v(att_lo) v(att_hi) i(vih_lo) i(vih_hi)
 
 .control

@@ -16,9 +16,9 @@ CROSSINGS = [
     ("ss_cold_1v98", "ss", 1.98, -20, "high", "slow and cold at the highest supply"),
     ("ff_cold", "ff", 1.98, -20, "low", "fast and cold"),
     ("ff_hot_1v62", "ff", 1.62, 105, "low", "fast and hot at the lowest supply"),
-    ("fs_hot", "fs", 1.62, 105, "high", "fast nfet, slow pfet, hot"),
-    ("sf_cold", "sf", 1.62, -20, "high", "slow nfet, fast pfet, cold"),
-    ("sf_hot", "sf", 1.98, 105, "low", "slow nfet, fast pfet, hot, highest supply"),
+    ("fs_hot", "fs", 1.62, 105, "high", "the kit's fs (slow nfet, fast pfet), hot"),
+    ("sf_cold", "sf", 1.62, -20, "high", "the kit's sf (fast nfet, slow pfet), cold"),
+    ("sf_hot", "sf", 1.98, 105, "low", "the kit's sf (fast nfet, slow pfet), hot, highest supply"),
     ("ss_rc_low", "ss", 1.62, 105, "low", "slow transistors against low passives"),
     ("ff_rc_high", "ff", 1.98, 105, "high", "fast transistors against high passives"),
 ]
@@ -60,7 +60,8 @@ def run_one(config, crossing, bench):
     proc = subprocess.run(["signoff", "sim", config, bench, "--corner", crossing, "--out", out],
                           cwd=ROOT, capture_output=True, text=True)
     rows = [line for line in proc.stdout.splitlines() if line.startswith("row ")]
-    if proc.returncode != 0 or not rows:
+    # a missed binding row also exits 1, and its row line says so
+    if not rows:
         lines = (proc.stdout + proc.stderr).strip().splitlines()
         reason = next((line for line in lines if line.startswith(bench + " ")), lines[-1] if lines else "")
         return crossing, bench, None, f"bench failed: {reason} (exit {proc.returncode})"
@@ -98,7 +99,9 @@ def main(argv=None):
             "one run each, on the netlists that signoff/letsample.toml names (the drawn cells "
             "extracted, capacitance only, the rest schematic). Each line is signoff's own verdict on "
             "a row whose bench ran. A row bound to other corners is still printed here, and the "
-            "project's stretch rows gate nothing.", "",
+            "project's stretch rows gate nothing. Note that the kit's fs corner raises the nfet's "
+            "threshold and lowers the pfets' (the lvt pfet's by more than its ff corner does), so "
+            "fs is a slow nfet with a fast pfet here, and sf the reverse.", "",
             "| crossing | process | vdd | temp | res, cap | crosses |", "|---|---|---|---|---|---|"]
     text += [f"| {n} | {p} | {v} V | {t} C | {rc} | {why} |" for n, p, v, t, rc, why in CROSSINGS]
     text += ["", "| crossing | bench | row | signoff's verdict | figure |", "|---|---|---|---|---|"]

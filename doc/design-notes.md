@@ -161,6 +161,29 @@ signoff counts as a failed run; the block benches that guarded each measure the 
 the same way. A copy of the deck with its sweep stopped at 1 MHz failed as expected (development
 run).
 
+**The pair kept only 13 to 16 mV with 0.2 V in at the fs_hot crossing (fs, 1.62 V, 105 C).**
+(blk_ota in the crossing run, doc/crossings.md; thd there -62.6 dB, limit -60 dB)
+Cause: the kit's fs corner moves the lvt pfet's threshold by +0.155 V (its ff corner by only
++0.09 V), so at 105 C the pair's |Vth| with body effect is 0.38 V against 0.67 V at tt, while its
+drains stay at Vgs(M5), 0.53 V. The margin follows |Vth| and the drain level, not the pair's size.
+Three attempts, each measured with `signoff sim` at the corner named (schematic ls_ota):
+1. A 150/3 um pair (same area, lower gm): 27 mV at fs_hot, but thd there fell to -56.7 dB and
+   settle at ss_hot rose to 0.124 mV, because the slower buffer tracks the sine with more lag.
+2. That pair with M5 and M3/M4 twice as wide (Vgs(M5) 41 mV lower): 67 mV at fs_hot, but the phase
+   margin fell to 56 deg at ff_hot and 54.7 deg at ff, 1.62 V, 105 C.
+3. Attempt 2 with Cc = 3 pF and RZ retuned: 70 deg at ff_hot, but settle missed by 0.70 mV at ss_hot
+   and thd fell to -59.1 dB at fs_hot.
+None is better overall than the design as it stands, which meets every locked row at every corner.
+The case stays as the stretch rows ota_pair_margin_fs_hot (13.4 mV) and thd_fs_hot (-62.6 dB), and
+is listed in signoff/pending. A first stage whose drains sit lower (a folded cascode) would be the
+next step.
+
+**blk_leak stopped with "timestep too small" at ss, 1.98 V, 105 C.** (crossing run)
+Cause: abstol 1e-15 A and chgtol 1e-18 left no step at phi_d's edge once the extracted switch's
+junctions loaded hold. Fix: abstol 1e-14 A and chgtol 1e-16, still 1e-5 of the nanoamperes read:
+0.86 nA there, against 0.85 nA with gmin raised instead (two development runs). The case is kept as
+the stretch row switch_leak_ss_1v98.
+
 ## ls_core and its benches
 
 **function's error read about +2.9 mV too high at every level.** (function, tt, with the buffer
