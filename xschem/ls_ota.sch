@@ -403,8 +403,9 @@ C {devices/lab_pin.sym} 3220 -400 0 1 {name=l104 lab=vdd}
 T {MPL: local bias diode, 18 units at the unit's density,
 so pl = pbias. Its 60 uA give pl about 2 kOhm: the kick
 that out's step puts on pl through Cgd(M6, MT) dies in
-a few ns, on the 3 pF of pbias it lasted
-20 ns and moved the floating hold node.} 3620 -560 0 0 0.2 0.2 {}
+a few ns. pbias alone, behind ls_bias's diode and
+3 pF of gates, would take 20 ns and move the floating
+hold node after the edge.} 3620 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -400 0 0 {name=MPL
 W=45
 L=0.5

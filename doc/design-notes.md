@@ -1,10 +1,12 @@
 # letsample: design notes
 
-One note for each design failure met, with its cause and its fix. Every figure is from the
-schematic (xschem netlists with the kit's junction areas and the cells' estimated wire loads), from
-the bench and corner named in the note. A figure marked "run 5" is from the `signoff run` named in
-README.md; every other figure (the failures themselves, and fixes that later changes superseded)
-is from a development run of that bench, made before the fix or between fixes and not kept.
+One note for each design failure met, with its cause and its fix, from the bench and corner named
+in the note. A figure marked "run 5" is from the `signoff run` of the first cut, on the schematic
+with estimated wire loads. A figure marked "run 6" is from the `.ci/run` named in README.md, with
+ls_switch, ls_holdcap and ls_clkdrv extracted from their layouts (capacitance only) and every other
+block schematic. The sections on the drawn cells say which of their figures are extracted. Every
+other figure (the failures themselves, and fixes that later changes superseded) is from a
+development run of that bench with `signoff sim`, made before the fix or between fixes and not kept.
 
 ## ls_atten and ls_switch
 
@@ -62,7 +64,9 @@ capacitance-only extraction does not show: 4.7 Ohm at 0.2 V and 5.0 Ohm at 0.6 V
 distributed model of one finger (20 segments, 64 Ohm/um along each strip; a development run, not
 kept), so dRon grows by about 0.3 Ohm. Note that the chain will still see about 0.45 % of any move
 of att during hold (11.9 fF against 2 pF and the buffer's 0.6 to 0.7 pF): the function bench, whose
-rail changes 5 ns into each hold, must be run again with the extracted switch.
+rail changes 5 ns into each hold, was run again with the extracted switch: -1.84 to +0.78 mV at tt
+and -2.62 mV at ff_hot (run 6, limit +-5 mV), against -0.56 to +0.19 mV on the schematic in run 5;
+the full-scale jumps carry most of it.
 
 **Magic found 288 metal 1 overlaps of via 1 under 0.03 um, then 16 local interconnect overlaps
 of poly contact under 0.08 um.** (make layout, Magic's full rules)
@@ -153,7 +157,9 @@ length and current density (4 fingers of 22.5/0.75 at 24 units, M6 120 units), s
 Vgs(M3) = Vgs(M5). The lift then has to cancel only I3 RS3, and RL is a ratio of like
 resistors (12 x RS3 and 10 % for M3's body effect) fed by a 2-unit bleed. The pair keeps 107 mV
 at ff, 1.62 V, 105 C and 173 mV at fs_cold, y - o1 stays within 5 mV, and thd at fs_cold is
--77.7 dB.
+-81.6 dB (run 6). The price is matching: the buffer's offset sigma rose from 0.53 mV (run 5) to
+0.78 to 0.79 mV (run 6, target 0.8 mV), and pedestal_mc_low's 3 sigma from -2.76 to -3.42 mV at
+ff_hot (limit +-5 mV).
 
 **ota_loop printed nothing for a case with no unity-gain crossing, so that case went unjudged.**
 Cause: the deck echoed a remark and went on. Fix: such a case ends the run with status 1, which
