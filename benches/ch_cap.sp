@@ -23,7 +23,8 @@ if t50 < bad and t90 < bad
   let c_pf = (t90 - t50) / (10k * ln(5)) * 1e12
   echo "c_pf = $&c_pf"
 else
-  echo "ch_cap: a crossing was not found"
+  echo "error: a crossing of hold was not found"
+  quit 1
 end
 .endc
 .end

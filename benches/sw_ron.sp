@@ -65,7 +65,6 @@ tran 0.05n 20n
 let none = 1e30
 let rmax = -1e30
 let rmin = 1e30
-let found = 0
 foreach k 1 2 3
   let va = none
   let vh = none
@@ -74,20 +73,20 @@ foreach k 1 2 3
   if va < 1e20 & vh < 1e20
     let ron = (va - vh) / 50e-6
     echo "ron_ohm = $&ron"
-    let found = found + 1
     if ron > rmax
       let rmax = ron
     end
     if ron < rmin
       let rmin = ron
     end
+  else
+    echo "error: att or hold of switch $k not measured"
+    quit 1
   end
 end
 
 * spread over the range
-if found = 3
-  let dron = rmax - rmin
-  echo "dron_ohm = $&dron"
-end
+let dron = rmax - rmin
+echo "dron_ohm = $&dron"
 .endc
 .end

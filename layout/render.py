@@ -1,5 +1,4 @@
 # Layout pictures from the built GDS
-# Run by `make figures`: klayout -zz -r layout/render.py -rd gds=... -rd png=...
 import pya
 
 WIDTH = 600

@@ -18,16 +18,15 @@ divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it
 att never goes below 0. The main switch's channel charge divides evenly at turn-off when
 the two sides look alike over its edge (about 0.1 ns): C1 + C2 + att parasitics match
 CH + the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) + hold parasitics,
-about 2.8 pF a side. Four units a side (1.14 pF) left the hold side larger once the real
-buffer loaded it: pedestal -3.2 mV at 0.2 V in at ff_hot; five units give -1.3 mV there.
+about 2.8 pF a side. Four units a side (1.14 pF) would leave the hold side larger with
+the buffer on it (pedestal about -3 mV at 0.2 V in at ff_hot); five units match it.
 C0, 16 units (4.4 pF) from rail to vss, holds the rail pin still over that edge. Without
-it C1 reaches ground only through the rail's source impedance: with 50 Ohm (the benches)
-C1 counted only in part and the residue was -2.8 mV at 0.2 V in (tt, C1 = C2 = 1.0 pF,
-a 0.1 pF stand-in for the buffer); made up by a larger C1 = C2, it became +3.5 mV from a
-stiff rail. C0 and 50 Ohm make a 0.25 ns pole.
+it C1 reaches ground only through the rail's source impedance, so behind 50 Ohm it counts
+only in part (residue near -2.8 mV at 0.2 V in), while a C1 = C2 sized for 50 Ohm would
+overshoot from a stiff rail (+3.5 mV). C0 and 50 Ohm make a 0.25 ns pole.
 Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = 3.8 ns at nominal by hand,
 without the buffer's input; blk_switch measures 3.8 to 3.9 ns at tt and 5.0 to 5.3 ns at
-the ss corners (res and cap high), over the 5 ns target there (listed in signoff/pending);
+the ss corners (res and cap high), over the 5 ns target there (signoff/pending);
 a smaller R would raise the rail current past 0.5 mA at res low and -20 C.
 All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its
 substrate parasitic) sits on the rail, which is driven, and C2's and C0's on vss:

@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 2680 -400 0 0 {name=l22 lab=pdb}
 C {devices/lab_pin.sym} 2720 -370 0 1 {name=l23 lab=su}
 C {devices/lab_pin.sym} 2720 -400 0 1 {name=l24 lab=vdd}
 T {MI1, MI2: pd inverter, W = 0.84 / 0.42, L = 1: off-state leakage
-under 1 nA at ff_hot (L = 0.15 leaked 75 nA in power-down).} 3120 -560 0 0 0.2 0.2 {}
+under 1 nA at ff_hot, where L = 0.15 would leak about 75 nA.} 3120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MI1
 W=0.84
 L=1

@@ -24,7 +24,8 @@ C {devices/iopin.sym} 0 -890 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 0 -860 0 0 {name=p7 lab=vss}
 T {MT: 44 units, W = 110 (44 x 2.5), L = 0.5: tail 142 uA at tt,
 SR about Itail / Cc = 57 V/us less what the tail node and Cgd(M5)
-take (50 V/us measured). At 0.6 V in, ss_cold, 1.62 V: 0.1 V over Vdsat.} 120 -560 0 0 0.2 0.2 {}
+take: 51 V/us rising at tt, 32 V/us at ss_cold (blk_ota). With 0.6 V
+in it keeps 0.2 V over Vdsat at ss_hot, the least of the corners.} 120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MT
 W=110
 L=0.5
@@ -128,7 +129,7 @@ C {devices/lab_pin.sym} 2180 -400 0 0 {name=l18 lab=pdb}
 C {devices/lab_pin.sym} 2220 -370 0 1 {name=l19 lab=pl}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l20 lab=vdd}
 T {MI1, MI2: pd inverter for MPP, W = 0.84 / 0.42, L = 1: off-state leakage
-under 1 nA at ff_hot (L = 0.15 leaked 75 nA in power-down).} 2620 -560 0 0 0.2 0.2 {}
+under 1 nA at ff_hot, where L = 0.15 would leak about 75 nA.} 2620 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -400 0 0 {name=MI1
 W=0.84
 L=1
@@ -149,8 +150,9 @@ C {devices/lab_pin.sym} 2720 -370 0 1 {name=l23 lab=pdb}
 C {devices/lab_pin.sym} 2720 -400 0 1 {name=l24 lab=vdd}
 T {M1 (inn), M2 (inp): pfet_01v8_lvt, W = 225 (15 x 15), L = 2: 450 um2 each,
 pair offset sigma 0.73 mV (10.9 mV um). n-well on vdd: body effect adds about
-0.2 V to |Vth| at the low end of the range, so at 0.2 V in, ff_hot, the pair
-keeps 50 mV over Vdsat. Input capacitance 0.6 to 0.7 pF (gate to n-well).} 120 -160 0 0 0.2 0.2 {}
+0.2 V to |Vth| at the low end of the range: with 0.2 V in the pair keeps
+107 mV over Vdsat at ff, 1.62 V, 105 C, but only 13 mV at fs, 1.62 V, 105 C,
+where the kit's lvt pfet is fastest. Input capacitance 0.6 to 0.7 pF.} 120 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
 W=225
 L=2
@@ -208,7 +210,7 @@ C {devices/lab_pin.sym} 1600 -30 0 1 {name=l36 lab=x}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l37 lab=y}
 T {RZ: res_high_po W = 2.85, L = 6 (0.95 kOhm, about 6.7 / gm5): the Miller
 zero sits in the left half plane near 60 MHz and lifts the phase margin
-(PM 76 deg at tt, 68 deg at ff_hot, 0.6 V out).} 1920 -160 0 0 0.2 0.2 {}
+(PM 73 to 78 deg at tt, 65.8 deg at ff_hot, run 6).} 1920 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ
 W=2.85
 L=6
@@ -381,7 +383,7 @@ C {devices/capa.sym} 800 1200 0 0 {name=Cw_y value=5f m=1}
 C {devices/lab_pin.sym} 800 1170 0 1 {name=l73 lab=y}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l74 lab=vss}
 T {MB1: W = 10 (4 x 2.5), L = 0.5: the only load on pbias,
-so ls_bias no longer sees the buffer's kicks.} 3120 -560 0 0 0.2 0.2 {}
+so ls_bias does not see the buffer's kicks.} 3120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MB1
 W=10
 L=0.5
