@@ -4,6 +4,8 @@
 #   make sim       the main job: every bench at tt, then the results table
 #   make figures   pictures of the drawn cells -> doc/figures/CELL_layout.png
 #   make crossings each block's shortest bench at the corner crossings -> doc/crossings.md
+#   make seq-spice the routed sequencer's gate netlist -> netlist/ls_seq.spice
+#   make testmode-255  the test sequence with hcnt 255 on ls_top -> doc/testmode-255.md
 #   make test      pytest, then `signoff run` on each configuration, then signoff/pending
 #   make clean
 
@@ -79,6 +81,17 @@ signoff: netlist layout
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# ls_seq as the kit's standard cells, from the gate netlist that `make flow` routes
+.PHONY: seq-spice testmode-255
+SEQ_GATES ?= build/flow/results/sky130hd/ls_seq/base/6_final.v
+
+seq-spice:
+	python3 netlist/gen_ls_seq.py $(SEQ_GATES)
+
+# Outside CI, about an hour on one thread: the test mode with hcnt 255 on ls_top, recorded
+testmode-255: netlist layout
+	python3 -m letsample.testmode_record --hcnt 255
 
 clean:
 	rm -rf build

@@ -29,7 +29,7 @@ rpd_lo phidsrc phid_lo 20
 rpm_hi phimsrc phim_hi 20
 rpd_hi phidsrc phid_hi 20
 
-xatt_lo rr_lo att_lo 0 ls_atten
+xatt_lo rr_lo att_lo pd vdd 0 ls_atten
 xsw_lo att_lo hold_lo phim_lo phid_lo 0 ls_switch
 vih_lo hold_lo holdc_lo 0
 xch_lo holdc_lo 0 ls_holdcap
@@ -39,7 +39,7 @@ xota_lo hold_lo out_lo out_lo pbias pd vdd 0 ls_ota
 xcadc_lo1 out_lo 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_lo2 out_lo 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
-xatt_hi rr_hi att_hi 0 ls_atten
+xatt_hi rr_hi att_hi pd vdd 0 ls_atten
 xsw_hi att_hi hold_hi phim_hi phid_hi 0 ls_switch
 vih_hi hold_hi holdc_hi 0
 xch_hi holdc_hi 0 ls_holdcap

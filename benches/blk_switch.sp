@@ -39,7 +39,7 @@ xcg_m clk_m z z z m_m d_m vdd 0 ls_clkgen
 xcd_m m_m d_m phim_m phid_m vdd 0 ls_clkdrv
 
 * chain a: as designed
-xatt_a railr_a att_a 0 ls_atten
+xatt_a railr_a att_a pd vdd 0 ls_atten
 xsw_a att_a hold_a phim_a phid_a 0 ls_switch
 xch_a hold_a 0 ls_holdcap
 * the hold node's real load: the buffer (ls_ota in unity gain, out on the ADC's 2 pF of kit MIM)
@@ -48,7 +48,7 @@ xcadc_a1 out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_a2 out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
 * chain p: 0.2 pF more on att
-xatt_p railr_p att_p 0 ls_atten
+xatt_p railr_p att_p pd vdd 0 ls_atten
 xsw_p att_p hold_p phim_p phid_p 0 ls_switch
 xch_p hold_p 0 ls_holdcap
 xota_p hold_p out_p out_p pbias pd vdd 0 ls_ota
@@ -57,7 +57,7 @@ xcadc_p2 out_p 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcx_p att_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 
 * chain m: 0.2 pF more on hold
-xatt_m railr_m att_m 0 ls_atten
+xatt_m railr_m att_m pd vdd 0 ls_atten
 xsw_m att_m hold_m phim_m phid_m 0 ls_switch
 xch_m hold_m 0 ls_holdcap
 xota_m hold_m out_m out_m pbias pd vdd 0 ls_ota

@@ -12,7 +12,7 @@
 * (all 0). The cells still schematic carry their own estimated wire loads (Cw_*); ls_switch,
 * ls_holdcap and ls_clkdrv are drawn, and signoff simulates their extracted netlists.
 .subckt ls_core vdd vss rail clk pd out tline seq_en seq_track test_sw
-xatt   rail att vss                          ls_atten
+xatt   rail att pd vdd vss                   ls_atten
 xsw    att hold phi_m phi_d vss              ls_switch
 xch    hold vss                              ls_holdcap
 xcg    clk seq_track seq_en pd m d vdd vss   ls_clkgen

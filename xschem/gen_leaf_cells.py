@@ -36,6 +36,12 @@ C_UNIT_L = 11.9      # um
 C_N = 5              # units in C1 and in C2 each
 C0_UNIT = 11.6       # um, rail decoupling unit (276 fF)
 C0_N = 16            # units in C0
+PD_W = 400.0         # um, power-down switch in R2's foot, in fingers of PD_W / PD_NF
+PD_NF = 40
+PD_L = 0.15
+INV_WN = 1.0         # um, the inverter of pd that drives it
+INV_WP = 2.0
+INV_L = 0.25         # pfet at 0.25 um: at ff_hot a 0.15 um pfet leaks about 100 nA/um
 
 
 def mim(w, l):
@@ -69,12 +75,23 @@ def lab(x, y, net, name, left=False):
     return "C {devices/lab_pin.sym} %g %g 0 %d {name=%s lab=%s}\n" % (x, y, 0 if left else 1, name, net)
 
 
-def nfet(name, x, y, w, l, d, g, s, b, note):
-    out = ("C {sky130_fd_pr/nfet_01v8.sym} %g %g 0 0 {name=%s\nW=%g\nL=%g\nnf=1\nmult=1\n%s\n"
-           "model=nfet_01v8\nspiceprefix=X\n}\n" % (x, y, name, w, l, FET_AREAS))
+def nfet(name, x, y, w, l, d, g, s, b, note, nf=1):
+    out = ("C {sky130_fd_pr/nfet_01v8.sym} %g %g 0 0 {name=%s\nW=%g\nL=%g\nnf=%d\nmult=1\n%s\n"
+           "model=nfet_01v8\nspiceprefix=X\n}\n" % (x, y, name, w, l, nf, FET_AREAS))
     out += lab(x + 20, y - 30, d, "l" + name + "d")
     out += lab(x - 20, y, g, "l" + name + "g", left=True)
     out += lab(x + 20, y + 30, s, "l" + name + "s")
+    out += lab(x + 20, y, b, "l" + name + "b")
+    out += text(note, x - 60, y + 50, 0.15)
+    return out
+
+
+def pfet(name, x, y, w, l, nf, d, g, s, b, note):
+    out = ("C {sky130_fd_pr/pfet_01v8.sym} %g %g 0 0 {name=%s\nW=%g\nL=%g\nnf=%d\nmult=1\n%s\n"
+           "model=pfet_01v8\nspiceprefix=X\n}\n" % (x, y, name, w, l, nf, FET_AREAS))
+    out += lab(x + 20, y + 30, d, "l" + name + "d")
+    out += lab(x - 20, y, g, "l" + name + "g", left=True)
+    out += lab(x + 20, y - 30, s, "l" + name + "s")
     out += lab(x + 20, y, b, "l" + name + "b")
     out += text(note, x - 60, y + 50, 0.15)
     return out
@@ -161,18 +178,23 @@ def atten():
               "All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its\n"
               "substrate parasitic) sits on the rail, which is driven, and C2's and C0's on vss:\n"
               "att sees no bottom-plate parasitic.\n"
-              "Resistor bodies (B) on vss.\n%s"
+              "Resistor bodies (B) on vss.\n"
+              "Power-down: R2's strings end on foot, which MPD closes to vss while pd is low, so that\n"
+              "the rail draws only leakage in power-down and att rises to the rail. MPD's gate is pd\n"
+              "inverted by MPI and MNI, from vdd. MPD's on-resistance is part of R2: it lifts att by\n"
+              "rail x Ron / (4 R) (R = R1 = R2), 0.34 mV per Ohm at 1.2 V and nominal R.\n%s"
               % (nseg, R_W, R_L, rs, R_S, R_P, rr / 1e3, nseg * R_W * R_L, sratio * 100,
                  sb / rs / math.sqrt(nseg) / math.sqrt(2) * 100, head,
                  1.2 / (2 * rr) * 1e6,
                  C_N, C_N * cu * 1e12, C0_N, C0_N * mim(C0_UNIT, C0_UNIT) * 1e12,
                  rr / 2 * (2 * C_N * cu + 2.3e-12) * 1e9, GEN), 0, -860, 0.3)
-    s += pin("ipin", -420, "rail", 1) + pin("opin", -390, "att", 2) + pin("iopin", -360, "vss", 3)
+    s += pin("ipin", -420, "rail", 1) + pin("opin", -390, "att", 2) + pin("ipin", -360, "pd", 3)
+    s += pin("iopin", -330, "vdd", 4) + pin("iopin", -300, "vss", 5)
     x = 200
     k = 0
     for j in range(1, R_P + 1):
         a_nodes = ["rail"] + ["r1s%dn%d" % (j, i) for i in range(1, R_S)] + ["att"]
-        b_nodes = ["att"] + ["r2s%dn%d" % (j, i) for i in range(1, R_S)] + ["vss"]
+        b_nodes = ["att"] + ["r2s%dn%d" % (j, i) for i in range(1, R_S)] + ["foot"]
         for i in range(R_S):
             k += 1
             s += res("RA%d" % k, x, -100, R_W, R_L, a_nodes[i], a_nodes[i + 1], "vss",
@@ -195,6 +217,15 @@ def atten():
         s += cap("CR%d" % (i + 1), x, 480, C0_UNIT, C0_UNIT, "rail", "vss",
                  "CR%d: C0 unit, %.2f x %.2f um,\n%.0f fF, bottom on vss" % (i + 1, C0_UNIT, C0_UNIT, c0 * 1e15))
         x += 160
+    x = 200
+    s += nfet("MPD", x, 760, PD_W, PD_L, "foot", "enable", "vss", "vss",
+              "MPD: R2's foot switch, %d fingers of %g um,\nL = %g. Sized by its Ron at ss_hot (1.62 V,\n"
+              "105 C), its worst: about 3.1 Ohm, which lifts att\nby 0.6 mV at 1.2 V (1 mV allowed).\n"
+              "Off, about 7 pA/um at ff_hot." % (PD_NF, PD_W / PD_NF, PD_L), nf=PD_NF)
+    s += pfet("MPI", x + 300, 700, INV_WP, INV_L, 1, "enable", "pd", "vdd", "vdd",
+              "MPI: pd inverter, L = %g\n(0.15 um leaks at ff_hot)" % INV_L)
+    s += nfet("MNI", x + 300, 840, INV_WN, INV_L, "enable", "pd", "vss", "vss",
+              "MNI: pd inverter")
     return s
 
 

@@ -32,10 +32,16 @@ All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with i
 substrate parasitic) sits on the rail, which is driven, and C2's and C0's on vss:
 att sees no bottom-plate parasitic.
 Resistor bodies (B) on vss.
+Power-down: R2's strings end on foot, which MPD closes to vss while pd is low, so that
+the rail draws only leakage in power-down and att rises to the rail. MPD's gate is pd
+inverted by MPI and MNI, from vdd. MPD's on-resistance is part of R2: it lifts att by
+rail x Ron / (4 R) (R = R1 = R2), 0.34 mV per Ohm at 1.2 V and nominal R.
 Typed out by gen_leaf_cells.py beside it: edit the sizes there.} 0 -860 0 0 0.3 0.3 {}
 C {devices/ipin.sym} 0 -420 0 0 {name=p1 lab=rail}
 C {devices/opin.sym} 0 -390 0 0 {name=p2 lab=att}
-C {devices/iopin.sym} 0 -360 0 0 {name=p3 lab=vss}
+C {devices/ipin.sym} 0 -360 0 0 {name=p3 lab=pd}
+C {devices/iopin.sym} 0 -330 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 0 -300 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RA1
 W=5.73
 L=24.6
@@ -76,7 +82,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 680 -130 0 1 {name=lRB2p lab=r2s1n1}
-C {devices/lab_pin.sym} 680 -70 0 1 {name=lRB2m lab=vss}
+C {devices/lab_pin.sym} 680 -70 0 1 {name=lRB2m lab=foot}
 C {devices/lab_pin.sym} 660 -100 0 0 {name=lRB2b lab=vss}
 T {RB2: R2, string 1,
 segment 2; 5.73 x 24.60 um} 640 -50 0 0 0.15 0.15 {}
@@ -120,7 +126,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=lRB4p lab=r2s2n1}
-C {devices/lab_pin.sym} 1320 -70 0 1 {name=lRB4m lab=vss}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=lRB4m lab=foot}
 C {devices/lab_pin.sym} 1300 -100 0 0 {name=lRB4b lab=vss}
 T {RB4: R2, string 2,
 segment 2; 5.73 x 24.60 um} 1280 -50 0 0 0.15 0.15 {}
@@ -254,3 +260,65 @@ C {devices/lab_pin.sym} 2600 450 0 1 {name=lCR16t lab=rail}
 C {devices/lab_pin.sym} 2600 510 0 1 {name=lCR16b lab=vss}
 T {CR16: C0 unit, 11.60 x 11.60 um,
 276 fF, bottom on vss} 2560 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 760 0 0 {name=MPD
+W=400
+L=0.15
+nf=40
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 730 0 1 {name=lMPDd lab=foot}
+C {devices/lab_pin.sym} 180 760 0 0 {name=lMPDg lab=enable}
+C {devices/lab_pin.sym} 220 790 0 1 {name=lMPDs lab=vss}
+C {devices/lab_pin.sym} 220 760 0 1 {name=lMPDb lab=vss}
+T {MPD: R2's foot switch, 40 fingers of 10 um,
+L = 0.15. Sized by its Ron at ss_hot (1.62 V,
+105 C), its worst: about 3.1 Ohm, which lifts att
+by 0.6 mV at 1.2 V (1 mV allowed).
+Off, about 7 pA/um at ff_hot.} 140 810 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 700 0 0 {name=MPI
+W=2
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 730 0 1 {name=lMPId lab=enable}
+C {devices/lab_pin.sym} 480 700 0 0 {name=lMPIg lab=pd}
+C {devices/lab_pin.sym} 520 670 0 1 {name=lMPIs lab=vdd}
+C {devices/lab_pin.sym} 520 700 0 1 {name=lMPIb lab=vdd}
+T {MPI: pd inverter, L = 0.25
+(0.15 um leaks at ff_hot)} 440 750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 840 0 0 {name=MNI
+W=1
+L=0.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 810 0 1 {name=lMNId lab=enable}
+C {devices/lab_pin.sym} 480 840 0 0 {name=lMNIg lab=pd}
+C {devices/lab_pin.sym} 520 870 0 1 {name=lMNIs lab=vss}
+C {devices/lab_pin.sym} 520 840 0 1 {name=lMNIb lab=vss}
+T {MNI: pd inverter} 440 890 0 0 0.15 0.15 {}

@@ -17,6 +17,12 @@ T {rail} -55 -7 0 0 0.2 0.2 {}
 B 5 77.5 -2.5 82.5 2.5 {name=att dir=out}
 L 7 60 0 80 0 {}
 T {att} 55 -7 0 1 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=pd dir=in}
+L 7 -80 20 -60 20 {}
+T {pd} -55 13 0 0 0.2 0.2 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+L 7 0 -60 0 -40 {}
+T {vdd} 5 -57 0 0 0.2 0.2 {}
 B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
 L 7 0 40 0 60 {}
 T {vss} 5 43 0 0 0.2 0.2 {}
