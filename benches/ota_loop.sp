@@ -27,6 +27,8 @@ vin ini 0 dc 0.2
 rin ini inp 50
 
 .control
+set wr_singlescale
+set wr_vecnames
 save inn out vi#branch vdd
 op
 let vddv = v(vdd)
@@ -53,6 +55,8 @@ foreach gon 0 1
     let tl = -1/(1-1/(2*(ip1*vp2-vp1*ip2)+vp1+ip2))
     let tdb = db(tl)
     let tph = 180/pi*cph(tl)
+    set fn = loop_gain_{$gon}_{$vv}.txt
+    wrdata $fn tdb tph
     let fu = -1
     let phu = -1e30
     meas ac fu when tdb=0 fall=1

@@ -17,7 +17,7 @@ class WaveformError(Exception):
     """A waveform file that can't be read as a whole, clean table."""
 
 
-def read_table(path, names=None, min_rows=2):
+def read_table(path, names=None, min_rows=2, axis="time"):
     """Return {name: numpy array} for a wrdata table; `names` must all be present."""
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such waveform file")
@@ -31,8 +31,8 @@ def read_table(path, names=None, min_rows=2):
     if not lines:
         raise WaveformError(f"{path}: empty file")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise WaveformError(f"{path}: the header does not start with 'time': {lines[0][:60]!r}")
+    if not header or header[0] != axis:
+        raise WaveformError(f"{path}: the header does not start with '{axis}': {lines[0][:60]!r}")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path}: repeated column names in the header")
     rows = []
@@ -52,8 +52,8 @@ def read_table(path, names=None, min_rows=2):
         raise WaveformError(f"{path}: {len(rows)} rows, at least {min_rows} needed")
     data = np.array(rows)
     table = {name: data[:, i] for i, name in enumerate(header)}
-    if np.any(np.diff(table["time"]) < 0):
-        raise WaveformError(f"{path}: the time axis goes backwards")
+    if np.any(np.diff(table[axis]) < 0):
+        raise WaveformError(f"{path}: the {axis} axis goes backwards")
     for name in names or []:
         if name not in table:
             raise WaveformError(f"{path}: no column {name!r} (has {', '.join(header)})")
