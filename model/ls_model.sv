@@ -1,0 +1,302 @@
+// letsample core, real-number model
+`timescale 1ns/1ps
+
+module ls_model (
+    input  real  rail,
+    input  logic clk,
+    input  logic pd,
+    input  logic seq_en,
+    input  logic seq_track,
+    input  logic test_sw,
+    output real  out,
+    output real  tline
+);
+
+    // Parameters: typical corner (tt, 1.8 V, 27 C). A file named by +model_params=FILE, one
+    // "name value" pair a line, replaces any of them at time 0.
+    real k_att          = 0.5;        // att / rail at the pin
+    real r_in_ohm       = 2935.0;     // rail pin to vss through the attenuator
+    real tau_track_ns   = 3.9;        // att and hold together, switch closed
+    real tau_att_ns     = 1.0;        // att alone, switch open
+    real share_att      = 0.5;        // att side's part of the capacitance shared at track start
+    real c_hold_pf      = 2.1;        // hold node, with the buffer's input
+    real ron0_ohm       = 9.6;        // main switch on-resistance at 0.4 V
+    real ron1_ohm_v     = 13.3;       // its slope with the input
+    real ron2_ohm_v2    = 0.0;        // its curvature
+    real t_on_ns        = 1.8;        // control rise to the switch closing
+    real t_hold_ns      = 1.33;       // control fall to hold begins (phi_m through vdd/2)
+    real toff0_ps       = 0.0;        // switch opens this long after hold begins, at 0.4 V
+    real toff1_ps_v     = -65.0;      // and moves with the input by this much a volt
+    real ped0_mv        = -0.39;      // charge residue on hold at 0.4 V
+    real ped1_mv_v      = 1.35;       // its slope
+    real ped2_mv_v2     = 0.4;        // its curvature
+    real leak0_pa       = 0.0;        // hold node leakage, att and hold equal
+    real leak1_pa_v     = 2.0;        // its growth with att less hold
+    real buf_off_mv     = -0.05;      // buffer offset at 0.4 V out
+    real buf_gain       = 0.99975;    // buffer gain, hold to out
+    real buf_tau_ns     = 6.0;        // buffer settling, small signal
+    real buf_sr_v_ns    = 0.035;      // buffer slew rate
+    real t_wake_ns      = 230.0;      // bias and buffer start-up after pd falls
+    real rtg0_ohm       = 470.0;      // test gate on-resistance at 0.4 V
+    real rtg1_ohm_v     = 600.0;      // its slope
+    real c_tester_pf    = 50.0;       // tester's load on tline
+    real tline_park_v   = 0.0;        // where the tester left tline
+    real sigma_ktc_uv   = 45.0;       // sampled noise on hold (.noise estimate)
+    real sigma_buf_uv   = 30.0;       // buffer noise at out (.noise estimate)
+    real noise          = 1.0;        // 1 adds the noise estimates, 0 leaves them out
+    real tick_ns        = 0.5;        // longest step between updates of out and tline
+
+    integer seed = 1;
+
+    // State
+    real v_att, v_hold, v_out, v_tline;
+    real t_last;
+    real buf_noise;
+    logic closed;
+    logic awake;
+    logic phi_m;
+    real t_release;
+
+    // The switch follows seq_track in test mode; pd keeps it open.
+    wire ctl = (seq_en === 1'b1) ? seq_track : clk;
+    wire down = (pd !== 1'b0);
+
+    function automatic real ron_ohm(input real v);
+        real x;
+        x = v - 0.4;
+        return ron0_ohm + ron1_ohm_v * x + ron2_ohm_v2 * x * x;
+    endfunction
+
+    function automatic real residue_v(input real v);
+        real x;
+        x = v - 0.4;
+        return 1e-3 * (ped0_mv + ped1_mv_v * x + ped2_mv_v2 * x * x);
+    endfunction
+
+    function automatic real rtg_ohm(input real v);
+        return rtg0_ohm + rtg1_ohm_v * (v - 0.4);
+    endfunction
+
+    function automatic real normal();
+        integer draw;
+        draw = $dist_normal(seed, 0, 1000000);
+        return draw / 1.0e6;
+    endfunction
+
+    // Read the parameter file
+    task automatic load_params(input string path);
+        integer fd, n, count;
+        string name, line;
+        real value;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "ls_model: can't open parameter file %s", path);
+        count = 0;
+        while (!$feof(fd)) begin
+            line = "";
+            n = $fgets(line, fd);
+            if (n <= 0) continue;
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            n = $sscanf(line, "%s %f", name, value);
+            if (n != 2) $fatal(1, "ls_model: %s: can't read line '%s'", path, line);
+            case (name)
+                "k_att":        k_att = value;
+                "r_in_ohm":     r_in_ohm = value;
+                "tau_track_ns": tau_track_ns = value;
+                "tau_att_ns":   tau_att_ns = value;
+                "share_att":    share_att = value;
+                "c_hold_pf":    c_hold_pf = value;
+                "ron0_ohm":     ron0_ohm = value;
+                "ron1_ohm_v":   ron1_ohm_v = value;
+                "ron2_ohm_v2":  ron2_ohm_v2 = value;
+                "t_on_ns":      t_on_ns = value;
+                "t_hold_ns":    t_hold_ns = value;
+                "toff0_ps":     toff0_ps = value;
+                "toff1_ps_v":   toff1_ps_v = value;
+                "ped0_mv":      ped0_mv = value;
+                "ped1_mv_v":    ped1_mv_v = value;
+                "ped2_mv_v2":   ped2_mv_v2 = value;
+                "leak0_pa":     leak0_pa = value;
+                "leak1_pa_v":   leak1_pa_v = value;
+                "buf_off_mv":   buf_off_mv = value;
+                "buf_gain":     buf_gain = value;
+                "buf_tau_ns":   buf_tau_ns = value;
+                "buf_sr_v_ns":  buf_sr_v_ns = value;
+                "t_wake_ns":    t_wake_ns = value;
+                "rtg0_ohm":     rtg0_ohm = value;
+                "rtg1_ohm_v":   rtg1_ohm_v = value;
+                "c_tester_pf":  c_tester_pf = value;
+                "tline_park_v": tline_park_v = value;
+                "sigma_ktc_uv": sigma_ktc_uv = value;
+                "sigma_buf_uv": sigma_buf_uv = value;
+                "noise":        noise = value;
+                "tick_ns":      tick_ns = value;
+                "seed":         seed = $rtoi(value);
+                default: $fatal(1, "ls_model: %s: unknown parameter '%s'", path, name);
+            endcase
+            count = count + 1;
+        end
+        $fclose(fd);
+        if (tau_track_ns <= 0 || tau_att_ns <= 0 || c_hold_pf <= 0 || buf_tau_ns <= 0
+            || buf_sr_v_ns <= 0 || c_tester_pf <= 0 || tick_ns <= 0)
+            $fatal(1, "ls_model: %s: a time constant, capacitance, slew rate or tick is not positive", path);
+        $display("ls_model: %0d parameters from %s", count, path);
+    endtask
+
+    // Bring every node up to now
+    task automatic advance();
+        real span, dt, target, slope, e, t_slew, tau_tl;
+        span = $realtime - t_last;
+        t_last = $realtime;
+        if (span <= 0.0) return;
+        dt = span;
+
+        // track: att and hold settle together, hold lags att by Ron CH
+        target = k_att * rail;
+        if (closed) begin
+            v_att = target + (v_att - target) * $exp(-dt / tau_track_ns);
+            slope = (target - v_att) / tau_track_ns;
+            v_hold = v_att - 1e-3 * ron_ohm(v_att) * c_hold_pf * slope;
+        end else begin
+            // hold: att follows the rail alone, hold droops by its leakage
+            v_att = target + (v_att - target) * $exp(-dt / tau_att_ns);
+            v_hold = v_hold + 1e-9 * (leak0_pa + leak1_pa_v * (v_att - v_hold)) * dt / c_hold_pf;
+        end
+
+        // buffer: slew-limited first order, off in power-down
+        if (down || !awake) begin
+            v_out = 0.0;
+        end else begin
+            target = buf_gain * (v_hold - 0.4) + 0.4 + 1e-3 * buf_off_mv + buf_noise;
+            e = target - v_out;
+            t_slew = ($abs(e) - buf_sr_v_ns * buf_tau_ns) / buf_sr_v_ns;
+            if (t_slew > dt) begin
+                v_out = v_out + (e > 0 ? 1.0 : -1.0) * buf_sr_v_ns * dt;
+            end else begin
+                if (t_slew > 0) begin
+                    e = (e > 0 ? 1.0 : -1.0) * buf_sr_v_ns * buf_tau_ns;
+                    dt = dt - t_slew;
+                end
+                v_out = target - e * $exp(-dt / buf_tau_ns);
+            end
+        end
+
+        // test line: out through the test gate into the tester, parked while the gate is off
+        // or the buffer is not awake
+        if (test_sw === 1'b1 && !down && awake) begin
+            tau_tl = 1e-3 * rtg_ohm(v_out) * c_tester_pf;
+            v_tline = v_out + (v_tline - v_out) * $exp(-span / tau_tl);
+        end
+
+        out = v_out;
+        tline = v_tline;
+    endtask
+
+    // Switch opens: sample att, with the residue and kT/C noise
+    task automatic open_switch();
+        advance();
+        if (!closed) return;
+        closed = 1'b0;
+        v_hold = v_hold + residue_v(v_hold);
+        if (noise != 0.0) v_hold = v_hold + 1e-6 * sigma_ktc_uv * normal();
+    endtask
+
+    // Switch closes: att and hold share charge, then settle together
+    task automatic close_switch();
+        advance();
+        if (closed || down) return;
+        closed = 1'b1;
+        v_att = share_att * v_att + (1.0 - share_att) * v_hold;
+        v_hold = v_att;
+    endtask
+
+    // Start at rest, powered unless pd is high
+    initial begin
+        string path;
+        if ($value$plusargs("model_params=%s", path)) load_params(path);
+        v_att = k_att * rail;
+        v_hold = v_att;
+        v_tline = tline_park_v;
+        tline = v_tline;
+        buf_noise = 0.0;
+        t_last = $realtime;
+        closed = 1'b0;
+        phi_m = 1'b0;
+        awake = (pd !== 1'b1);
+        t_release = 0.0;
+        v_out = awake ? buf_gain * (v_hold - 0.4) + 0.4 + 1e-3 * buf_off_mv : 0.0;
+        out = v_out;
+    end
+
+    // Keep out and tline fresh between events
+    always begin
+        #(tick_ns);
+        advance();
+    end
+
+    always @(rail) advance();
+    always @(test_sw) advance();
+
+    // Track: the switch closes after the clock path's delay
+    always @(posedge ctl) begin
+        if (!down) begin
+            fork
+                begin
+                    #(t_on_ns);
+                    if (ctl === 1'b1 && !down) begin
+                        phi_m = 1'b1;
+                        close_switch();
+                    end
+                end
+            join_none
+        end
+    end
+
+    // Hold: phi_m falls t_hold_ns after the control; the switch opens at its threshold, which
+    // moves with the input
+    always @(negedge ctl) begin
+        real t_open;
+        advance();
+        t_open = t_hold_ns + 1e-3 * (toff0_ps + toff1_ps_v * (v_att - 0.4));
+        if (t_open < 0.0) t_open = 0.0;
+        fork
+            begin
+                #(t_open);
+                open_switch();
+            end
+            begin
+                #(t_hold_ns);
+                advance();
+                phi_m = 1'b0;
+                if (noise != 0.0) buf_noise = 1e-6 * sigma_buf_uv * normal();
+            end
+        join_none
+    end
+
+    // Power-down: the switch opens, the buffer stops; after release it wakes in t_wake_ns
+    always @(down) begin
+        advance();
+        if ($realtime == 0.0) begin
+            awake = !down;
+        end else if (down) begin
+            awake = 1'b0;
+            phi_m = 1'b0;
+            if (closed) begin
+                closed = 1'b0;
+                v_hold = v_hold + residue_v(v_hold);
+            end
+        end else begin
+            t_release = $realtime;
+            fork
+                begin
+                    #(t_wake_ns);
+                    if (!down && $realtime - t_release >= t_wake_ns - 1e-6) begin
+                        advance();
+                        awake = 1'b1;
+                    end
+                end
+            join_none
+        end
+        out = v_out;
+    end
+
+endmodule
