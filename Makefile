@@ -82,3 +82,36 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- ls_seq: testbench around the model, reset test, OpenROAD flow ---------------------------
+#   make seq-bench   self-checking testbench of ls_seq around model/ls_model.sv (Icarus)
+#   make seq-reset   reset test of the RTL, then of the routed netlist from a flow run of its own
+#   make flow        the stock OpenROAD flow on ls_seq -> build/flow/results/sky130hd/ls_seq/base
+SEQ_RTL := rtl/ls_seq_clock_gate.sv rtl/ls_seq.sv
+SEQ_MODEL ?= model/ls_model.sv
+SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+SEQ_RESET_FLOW := build/seq/reset_flow
+
+.PHONY: seq-bench seq-reset flow
+
+seq-bench:
+	@mkdir -p build/seq
+	@iverilog -g2012 -o build/seq/seq_bench.vvp -s seq_bench tb/seq_bench.sv $(SEQ_MODEL) $(SEQ_RTL)
+	@vvp -n build/seq/seq_bench.vvp
+
+# The routed netlist comes from a flow run of this target's own, so that the test shares no
+# results with `make flow`.
+seq-reset:
+	@mkdir -p build/seq
+	@iverilog -g2012 -o build/seq/seq_reset_rtl.vvp -s seq_reset tb/seq_reset.sv $(SEQ_RTL)
+	@vvp -n build/seq/seq_reset_rtl.vvp
+	@echo "seq_reset: routing ls_seq into $(SEQ_RESET_FLOW) for the netlist test"
+	@FLOW_WORK=$(SEQ_RESET_FLOW) flow/run_flow.sh > build/seq/reset_flow.out 2>&1 \
+	  || { cat build/seq/reset_flow.out; exit 1; }
+	@iverilog -g2012 -DGATES -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/seq/seq_reset_gates.vvp -s seq_reset \
+	  tb/seq_reset.sv $(SEQ_CELLS)/primitives.v $(SEQ_CELLS)/sky130_fd_sc_hd.v \
+	  $(SEQ_RESET_FLOW)/results/sky130hd/ls_seq/base/6_final.v
+	@vvp -n build/seq/seq_reset_gates.vvp
+
+flow:
+	@flow/run_flow.sh
