@@ -1,5 +1,6 @@
-`timescale 1ns/1ps
 // ls_seq testbench around the chain model
+
+`timescale 1ns/1ps
 
 module seq_bench;
 
@@ -63,7 +64,7 @@ module seq_bench;
         .tline    (tline)
     );
 
-    // bench clock, which can stop at either level
+    // run the bench clock, stoppable at either level
     always #(PERIOD / 2) if (running) clk = ~clk;
 
     task automatic check(input bit ok, input string what);
@@ -82,14 +83,14 @@ module seq_bench;
         return (value < 0.0) ? -value : value;
     endfunction
 
-    // count clocks; a clock with test low returns to IDLE
+    // count clocks, and check IDLE after a clock with test low
     always @(posedge clk) begin
         cycle++;
         last_edge = $realtime;
         if (watching && !pd && !test) #1 check(at_rest(), "outputs not at rest after a clock with test low");
     end
 
-    // pd resets at once and stops the clock inside
+    // check that pd resets at once and stops the inner clock
     always @(posedge pd) begin
         #1 check(at_rest(), "pd does not reset the outputs");
     end
@@ -101,14 +102,14 @@ module seq_bench;
 
     always @(posedge dut.gclk) if (pd) check(1'b0, "clock edge inside ls_seq during pd");
 
-    // test low opens the gate and drops tdone at once, clock or no clock
+    // check that test low opens the gate and drops tdone at once, clock or no clock
     always @(negedge test) begin
         test_fell = 1'b1;
         if (watching) #1 check(!test_sw && !tdone, "test_sw or tdone stays high after test falls");
     end
 
-    // Outputs come straight from flops: each moves at a clock edge, or falls at once with
-    // test or pd, never in between.
+    // Check that each output moves only at a clock edge, or falls with test or pd. Outputs
+    // that come straight from flops never move in between.
     always @(seq_en or seq_track or test_sw or tdone)
         if (watching) check($realtime == last_edge || pd || !test,
                             "a mode output moves between clock edges");
@@ -222,7 +223,7 @@ module seq_bench;
         check(dones - dones_before == 1, "test high at pd release: not one tdone");
     endtask
 
-    // one short low pulse on test, between edges, then the new sample to tdone
+    // pulse test low between edges, then follow the new sample to tdone
     task automatic short_pulse(input string where);
         int dones_before = dones;
         int tracks_before = tracks;
@@ -256,7 +257,7 @@ module seq_bench;
         repeat (8) @(posedge clk);
         #1 check(at_rest(), "outputs not at rest after pd falls");
 
-        // hold counts, sampled level at either end
+        // run every hold count, sampling at either end
         for (int count = 0; count <= 9; count++) begin
             $display("seq_bench: hcnt %0d", count);
             if (count % 2) run_test(count, 1.2, 0.4);
@@ -285,7 +286,7 @@ module seq_bench;
         await_done(255 + SETTLE_CLOCKS + 12, "hcnt lowered in HOLD");
         end_test();
 
-        // aborts in each state
+            // abort in each state
         $display("seq_bench: aborts in TRACK, HOLD, SETTLE and READ");
         start_test(40, 0.4, 1.2);
         @(posedge seq_track);
@@ -303,7 +304,7 @@ module seq_bench;
         repeat (3) @(posedge clk);
         abort("READ");
 
-        // short low pulses on test
+        // pulse test low in each state
         $display("seq_bench: short low pulses on test");
         start_test(8, 0.4, 1.2);
         repeat (1) @(posedge clk);
@@ -335,7 +336,7 @@ module seq_bench;
             repeat (3) @(posedge clk);
         end
 
-        // pd in HOLD with test held high, then wake
+        // assert pd in HOLD with test held high, then wake
         $display("seq_bench: pd in HOLD, test high at pd release");
         start_test(40, 0.4, 1.2);
         @(negedge seq_track);
@@ -375,7 +376,7 @@ module seq_bench;
         $finish;
     end
 
-    // stop a bench that hangs
+    // stop a hung bench
     initial begin
         #5ms;
         check(1'b0, "bench did not finish");

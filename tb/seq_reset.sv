@@ -1,5 +1,6 @@
-`timescale 1ns/1ps
 // ls_seq reset test
+
+`timescale 1ns/1ps
 
 module seq_reset;
 
@@ -53,7 +54,7 @@ module seq_reset;
         pd = 1'b1;
         #20 watching = 1'b1;
 
-        // clock in pd, then release
+        // run the clock in pd, then release it
         $display("seq_reset: %s, clock running in pd, then pd released", VIEW);
         running = 1'b1;
         repeat (4) @(posedge clk);
@@ -68,7 +69,7 @@ module seq_reset;
         #30 test = 1'b0;
         repeat (4) @(posedge clk);
 
-        // pd in the middle of a test
+        // assert pd in the middle of a test
         $display("seq_reset: %s, pd during a test", VIEW);
         #30 test = 1'b1;
         repeat (12) @(posedge clk);
