@@ -202,6 +202,8 @@ module seq_bench;
         int dones_before = dones;
         start_test(count, level, far);
         await_done(hold_of(count) + SETTLE_CLOCKS + 12, $sformatf("hcnt %0d", count));
+        #(READ_DELAY) check(magnitude(out - level / 2.0) <= HOLD_TOLERANCE,
+                            $sformatf("hcnt %0d: out %0.4f V, rail %0.2f V at TRACK", count, out, level));
         end_test();
         check(dones - dones_before == 1, $sformatf("hcnt %0d: %0d tdone rises", count, dones - dones_before));
     endtask
