@@ -2,7 +2,7 @@ letsample testmode: two test sequences on ls_top, the droop read from the test l
 * test is already high when pd falls at 230 ns. Sequence a holds hcnt_a clocks with the test line
 * parked at 0 V before it; test then falls for two clocks, hcnt steps to hcnt_b, and sequence b
 * holds hcnt_b clocks with the line parked at vdd before it. Each samples the rail at 0.4 V, and the
-* rail moves to 1.2 V 30 ns into the hold. Clock edges rise at whole multiples of 100 ns, so
+* rail moves to 1.2 V 5 ns into the hold. Clock edges rise at whole multiples of 100 ns, so
 * sequence a tracks on edge 9 and holds from edge 10, and sequence b holds from edge
 * 42 + hcnt_a - 8. tdone rises 16 clocks after each hold ends; the run ends read_delay plus half a
 * clock after the second. The post script measures the run (letsample/testmode.py).
@@ -16,8 +16,8 @@ letsample testmode: two test sequences on ls_top, the droop read from the test l
 vclk clk_s 0 PULSE(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
 vpd pd_s 0 PWL(0 {vdd} 230n {vdd} 230.2n 0)
 vtest test_s 0 PWL(0 {vdd} {test_low} {vdd} {test_low + 0.2n} 0 {test_high} 0 {test_high + 0.2n} {vdd})
-vrail rail_s 0 PWL(0 0.4 {hold_a + 30n} 0.4 {hold_a + 31n} 1.2 {test_low + 80n} 1.2
-+ {test_low + 81n} 0.4 {hold_b + 30n} 0.4 {hold_b + 31n} 1.2)
+vrail rail_s 0 PWL(0 0.4 {hold_a + 5n} 0.4 {hold_a + 6n} 1.2 {test_low + 80n} 1.2
++ {test_low + 81n} 0.4 {hold_b + 5n} 0.4 {hold_b + 6n} 1.2)
 
 * the tester parks its line: at 0 V until half a clock before sequence a's gate closes, then at
 * vdd from half a clock after test falls to half a clock before sequence b's gate closes

@@ -96,7 +96,7 @@ def main(argv=None):
     text += [f"| {f.split(' = ')[0]} | {f.split(' = ')[1]} |" for f in figures]
     if not figures:
         text.append(f"| (none) | no figures in {os.path.relpath(post, ROOT)} |")
-    missed = sum("missed" in r for r in rows) + (0 if rows else 1)
+    missed = sum(not r.partition(", ")[2].startswith("met") for r in rows) + (0 if rows else 1)
     text += ["", f"Rows missed or benches failed: {missed}.", ""]
     with open(os.path.join(ROOT, "doc", name), "w") as f:
         f.write("\n".join(text))
