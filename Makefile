@@ -89,7 +89,7 @@ SEQ_GATES ?= build/flow/results/sky130hd/ls_seq/base/6_final.v
 seq-spice:
 	python3 netlist/gen_ls_seq.py $(SEQ_GATES)
 
-# Outside CI, about an hour on one thread: the test mode with hcnt 255 on ls_top, recorded
+# Outside CI, about 40 minutes on one thread: the test mode with hcnt 255 on ls_top, recorded
 testmode-255: netlist layout
 	python3 -m letsample.testmode_record --hcnt 255
 

@@ -61,7 +61,7 @@ def main(argv=None):
     config, bench = write_config(args.hcnt, folder)
 
     # run the bench once, at the typical corner and 105 C
-    print(f"testmode_record: signoff sim {bench} at tt, 105 C (this takes about an hour)", flush=True)
+    print(f"testmode_record: signoff sim {bench} at tt, 105 C (about 40 minutes on one thread)", flush=True)
     start = time.time()
     proc = subprocess.run(["signoff", "sim", os.path.relpath(config, ROOT), bench, "--corner", "tt",
                            "--at", "temp=105", "--out", os.path.join(folder, "out")],
