@@ -22,14 +22,15 @@ C {devices/ipin.sym} 0 -950 0 0 {name=p4 lab=pbias}
 C {devices/ipin.sym} 0 -920 0 0 {name=p5 lab=pd}
 C {devices/iopin.sym} 0 -890 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 0 -860 0 0 {name=p7 lab=vss}
-T {MT: 44 units, W = 110 (44 x 2.5), L = 0.5: tail 142 uA at tt,
-SR about Itail / Cc = 57 V/us less what the tail node and Cgd(M5)
-take: 51 V/us rising at tt, 32 V/us at ss_cold (blk_ota). With 0.6 V
-in it keeps 0.2 V over Vdsat at ss_hot, the least of the corners.} 120 -560 0 0 0.2 0.2 {}
+T {MT: 60 units, W = 150 (60 x 2.5), L = 0.5: tail 196 uA at tt.
+A rising output slews at about Itail / Cc, and Cc is near 2.9 pF
+with Cgd(M5) at cap high: 41.3 V/us at ss_cold, the least of the
+corners (blk_ota; 44 units gave 32.5). With 0.6 V in it keeps
+92 mV over Vdsat at ss_cold, the least of the corners.} 120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MT
-W=110
+W=150
 L=0.5
-nf=44
+nf=60
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} 720 -400 0 1 {name=l8 lab=vdd}
 T {MX2: MX1's twin into o1, so that M4 carries the same
 bleed current as M3. Its drain sits 0.15 V below MX1's:
 the difference in channel-length modulation gives
-about -0.11 mV of systematic offset at tt.} 1120 -560 0 0 0.2 0.2 {}
+about -0.08 mV of systematic offset at tt.} 1120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MX2
 W=5
 L=0.5
@@ -87,13 +88,15 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l10 lab=pl}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l11 lab=o1}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l12 lab=vdd}
-T {M6: 120 units, W = 300 (120 x 2.5), L = 0.5: 410 uA at tt,
-over Itail * (1 + CL / Cc), so a rising output slews at Itail / Cc;
-120 units put M5 at M3's current density (24 units a 22.5 um finger).} 1620 -560 0 0 0.2 0.2 {}
+T {M6: 128 units, W = 320 (128 x 2.5), L = 0.5: 450 uA at tt.
+It must exceed Itail * (1 + CL / Cc), with CL near 3 pF once the
+MIM bottom plates are counted, or a rising output slews slower than
+Itail / Cc: 120 units gave 1.8 V/us less at ss_cold.
+128 units put M5 at M3's current density (8 units a 30 um finger).} 1620 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M6
-W=300
+W=320
 L=0.5
-nf=120
+nf=128
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +154,7 @@ C {devices/lab_pin.sym} 2720 -400 0 1 {name=l24 lab=vdd}
 T {M1 (inn), M2 (inp): pfet_01v8_lvt, W = 225 (15 x 15), L = 2: 450 um2 each,
 pair offset sigma 0.73 mV (10.9 mV um). n-well on vdd: body effect adds about
 0.2 V to |Vth| at the low end of the range: with 0.2 V in the pair keeps
-107 mV over Vdsat at ff, 1.62 V, 105 C, but only 13 mV at fs, 1.62 V, 105 C,
+109 mV over Vdsat at ff, 1.62 V, 105 C, but only 16 mV at fs, 1.62 V, 105 C,
 where the kit's lvt pfet is fastest. Input capacitance 0.6 to 0.7 pF.} 120 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
 W=225
@@ -191,7 +194,7 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l30 lab=inp}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l31 lab=o1}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l32 lab=vdd}
 T {RL: res_high_po W = 1.41, L = 100 (23.4 kOhm at tt): the lift Ix RL,
-12 x RS3 (I3 / Ix = 24 / 2) and 10 % more for M3's body effect (its
+16 x RS3 (I3 / Ix = 32 / 2) and 10 % more for M3's body effect (its
 source sits I3 RS3 = 0.14 V up). Like resistors and unit currents:
 y - o1 stays within 5 mV over the five corners and ff at 1.62 V.} 1120 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RL
@@ -203,17 +206,20 @@ mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l33 lab=x}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l34 lab=y}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l35 lab=vss}
-T {CB: MIM 7 x 7 (0.1 pF) across RL: holds x to y above
-the crossover; RL * CB = 2.3 ns.} 1520 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CB model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {CB: MIM 14 x 14 (0.4 pF) across RL: holds x to y above
+the crossover; RL * CB = 9.4 ns. With 0.1 pF the gates of M3
+and M4 lagged a slewing tail current and the mirror pole sat
+near the crossover; 0.4 pF adds 3 deg at ff, 1.62 V.} 1520 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=CB model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l36 lab=x}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l37 lab=y}
-T {RZ: res_high_po W = 2.85, L = 6 (0.95 kOhm, about 6.7 / gm5): the Miller
-zero sits in the left half plane near 60 MHz and lifts the phase margin
-(PM 73 to 78 deg at tt, 65.8 deg at ff_hot, run 6).} 1920 -160 0 0 0.2 0.2 {}
+T {RZ: res_high_po W = 2.85, L = 6.5 (1.03 kOhm, about 8.6 / gm5): the Miller
+zero sits in the left half plane and lifts the phase margin (PM 70.5 to
+79.4 deg at tt, 60.5 deg at ff_hot). The last 8 % steps cz down with the
+tail current as a slew starts: about +1 V/us rising, -1 deg at ff_hot.} 1920 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ
 W=2.85
-L=6
+L=6.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -221,7 +227,8 @@ C {devices/lab_pin.sym} 2000 -30 0 1 {name=l38 lab=o1}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l39 lab=cz}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l40 lab=vss}
 T {CC1, CC2: MIM 24.85 x 24.85 each (1.25 pF), Cc = 2.5 pF:
-unity-gain frequency 54 MHz at tt (test gate off). Bottom plate on out.} 2320 -160 0 0 0.2 0.2 {}
+unity-gain frequency 75 MHz at tt (test gate off). Bottom plate on out.
+2 pF slews faster but leaves under 55 deg at ff, 1.62 V.} 2320 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CC1 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l41 lab=cz}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l42 lab=out}
@@ -229,12 +236,12 @@ T {CC2: second half of Cc.} 2840 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CC2 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -30 0 1 {name=l43 lab=cz}
 C {devices/lab_pin.sym} 2800 30 0 1 {name=l44 lab=out}
-T {M3 (diode side), M4: nfet_01v8_lvt, W = 90 (4 x 22.5), L = 0.75:
-M5's finger at 24 units each (I1 + Ix), 67.5 um2 each; degenerated
-to gm_eff / gm_p below 0.5, so the mirror's share of the offset stays
-near 0.3 mV. 0.2 V or more over Vdsat at every corner.} 120 240 0 0 0.2 0.2 {}
+T {M3 (diode side), M4: nfet_01v8_lvt, W = 120 (4 x 30), L = 0.75:
+M5's finger at 32 units each (I1 + Ix), 90 um2 each; degenerated
+to gm_eff / gm_p of 0.50 to 0.57, and the larger area keeps the mirror's
+share of the offset near 0.3 mV. 0.19 V or more over Vdsat at every corner.} 120 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 400 0 0 {name=M3
-W=90
+W=120
 L=0.75
 nf=4
 mult=1
@@ -253,7 +260,7 @@ C {devices/lab_pin.sym} 220 430 0 1 {name=l47 lab=s3}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l48 lab=vss}
 T {M4: M3's twin, output side of the mirror.} 780 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=M4
-W=90
+W=120
 L=0.75
 nf=4
 mult=1
@@ -270,12 +277,13 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=l49 lab=o1}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l50 lab=x}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l51 lab=s4}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l52 lab=vss}
-T {RS3, RS4: res_high_po W = 5.73, L = 30 (1.77 kOhm at tt): source degeneration,
-gm3 * RS3 = 2.6, so gm_eff = gm3 / 3.6 (a low mismatch gain, and a mirror pole
-kept well above the crossover); 170 um2 each, sigma(R) about 0.2 %.} 120 640 0 0 0.2 0.2 {}
+T {RS3, RS4: res_high_po W = 5.73, L = 22.2 (1.33 kOhm at tt): source degeneration,
+gm3 * RS3 = 2.7, so gm_eff = gm3 / 3.7 (a low mismatch gain); I3 RS3 stays 0.14 V,
+so RL is unchanged. L = 22.5 left y 1 to 2 mV high at every corner.
+127 um2 each, sigma(R) about 0.23 %.} 120 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=RS3
 W=5.73
-L=30
+L=22.2
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -285,20 +293,20 @@ C {devices/lab_pin.sym} 180 800 0 0 {name=l77 lab=vss}
 T {RS4: RS3's twin (M4 source).} 780 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=RS4
 W=5.73
-L=30
+L=22.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l78 lab=s4}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l80 lab=vss}
-T {M5: nfet_01v8_lvt, W = 450 (20 x 22.5), L = 0.75: Vgs - Vth about
+T {M5: nfet_01v8_lvt, W = 480 (16 x 30), L = 0.75: Vgs - Vth about
 0.04 V at tt and under 0.12 V at ff_hot, so it stays saturated at
 out = 0.2 V; lvt lowers o1 and y by about 0.1 V for the pair's margin.} 1120 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 400 0 0 {name=M5
-W=450
+W=480
 L=0.75
-nf=20
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
