@@ -191,3 +191,49 @@ def thd_db(samples, cycles, harmonics=range(2, 10)):
     if harm_power <= 0:
         raise MeasureError("no harmonic power at all: the record is not a simulation")
     return 10.0 * math.log10(harm_power / spectrum[fund_bin])
+
+
+def _bin_powers(samples):
+    """One-sided power of each DFT bin of a record with its mean removed (the Nyquist bin once)."""
+    x = np.asarray(samples, dtype=float)
+    if x.ndim != 1 or not np.all(np.isfinite(x)):
+        raise MeasureError("the record is not a finite list of samples")
+    n = len(x)
+    power = np.abs(np.fft.rfft(x - x.mean())) ** 2 / n ** 2
+    power[1:] *= 2.0
+    if n % 2 == 0:
+        power[-1] /= 2.0
+    return power
+
+
+def sndr_db(samples, cycles):
+    """SNDR of a coherently sampled sine: the fundamental's power over that of every other bin
+    but DC, in dB."""
+    n = len(samples)
+    if n < 16:
+        raise MeasureError(f"{n} samples are too few for an SNDR")
+    if math.gcd(cycles, n) != 1:
+        raise MeasureError(f"{cycles} cycles in {n} samples is not coherent")
+    power = _bin_powers(samples)
+    fund_bin = fold_bin(cycles, n)
+    signal = power[fund_bin]
+    rest = float(np.sum(power[1:]) - signal)
+    if signal <= np.max(np.delete(power[1:], fund_bin - 1)):
+        raise MeasureError("the fundamental is not the largest tone: the record is not a sine")
+    if rest <= 0:
+        raise MeasureError("no noise or distortion at all: the record is not a simulation")
+    return 10.0 * math.log10(signal / rest)
+
+
+def quantise(samples, low, high, bits):
+    """An ideal ADC over [low, high): each sample becomes the middle of its code's step; samples
+    outside the range clip to the end codes."""
+    if not high > low or bits < 1:
+        raise MeasureError(f"no ADC range from {low} to {high} V with {bits} bits")
+    x = np.asarray(samples, dtype=float)
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("a sample is not finite")
+    codes = 2 ** bits
+    lsb = (high - low) / codes
+    code = np.clip(np.floor((x - low) / lsb), 0, codes - 1)
+    return low + (code + 0.5) * lsb

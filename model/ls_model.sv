@@ -13,13 +13,16 @@ module ls_model (
 );
 
     // Parameters: typical corner (tt, 1.8 V, 27 C). A file named by +model_params=FILE, one
-    // "name value" pair a line, replaces any of them at time 0.
+    // "name value" pair a line, replaces any of them at time 0; +model_noise=0 or 1 then sets noise.
     real k_att          = 0.5;        // att / rail at the pin
     real r_in_ohm       = 2935.0;     // rail pin to vss through the attenuator
     real tau_track_ns   = 3.9;        // att and hold together, switch closed
-    real tau_att_ns     = 1.0;        // att alone, switch open
+    real tau_att_ns     = 3.0;        // att alone, switch open
+    real kc_hold        = 0.49;       // att's immediate share of a rail step, switch open
+    real kc_track       = 0.25;       // and with the switch closed
     real share_att      = 0.5;        // att side's part of the capacitance shared at track start
-    real c_hold_pf      = 2.1;        // hold node, with the buffer's input
+    real c_hold_pf      = 3.0;        // hold node, with the switch's and buffer's parts
+    real ft_ratio       = 0.004;      // att to hold through the open switch
     real ron0_ohm       = 9.6;        // main switch on-resistance at 0.4 V
     real ron1_ohm_v     = 13.3;       // its slope with the input
     real ron2_ohm_v2    = 0.0;        // its curvature
@@ -30,15 +33,18 @@ module ls_model (
     real ped0_mv        = -0.39;      // charge residue on hold at 0.4 V
     real ped1_mv_v      = 1.35;       // its slope
     real ped2_mv_v2     = 0.4;        // its curvature
+    real kick           = 0.12;       // hold moves by this part of the buffer's lag at opening
     real leak0_pa       = 0.0;        // hold node leakage, att and hold equal
     real leak1_pa_v     = 2.0;        // its growth with att less hold
     real buf_off_mv     = -0.05;      // buffer offset at 0.4 V out
     real buf_gain       = 0.99975;    // buffer gain, hold to out
     real buf_tau_ns     = 6.0;        // buffer settling, small signal
-    real buf_sr_v_ns    = 0.035;      // buffer slew rate
+    real buf_sr_rise_v_ns = 0.05;     // buffer slew rate, rising
+    real buf_sr_fall_v_ns = 0.08;     // and falling
     real t_wake_ns      = 230.0;      // bias and buffer start-up after pd falls
     real rtg0_ohm       = 470.0;      // test gate on-resistance at 0.4 V
     real rtg1_ohm_v     = 600.0;      // its slope
+    real rtg2_ohm_v2    = 0.0;        // its curvature
     real c_tester_pf    = 50.0;       // tester's load on tline
     real tline_park_v   = 0.0;        // where the tester left tline
     real sigma_ktc_uv   = 45.0;       // sampled noise on hold (.noise estimate)
@@ -50,6 +56,7 @@ module ls_model (
 
     // State
     real v_att, v_hold, v_out, v_tline;
+    real rail_last;
     real t_last;
     real buf_noise;
     logic closed;
@@ -74,7 +81,13 @@ module ls_model (
     endfunction
 
     function automatic real rtg_ohm(input real v);
-        return rtg0_ohm + rtg1_ohm_v * (v - 0.4);
+        real x;
+        x = v - 0.4;
+        return rtg0_ohm + rtg1_ohm_v * x + rtg2_ohm_v2 * x * x;
+    endfunction
+
+    function automatic real buf_target(input real v);
+        return buf_gain * (v - 0.4) + 0.4 + 1e-3 * buf_off_mv;
     endfunction
 
     function automatic real normal();
@@ -98,91 +111,105 @@ module ls_model (
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
             n = $sscanf(line, "%s %f", name, value);
             if (n != 2) $fatal(1, "ls_model: %s: can't read line '%s'", path, line);
-            case (name)
-                "k_att":        k_att = value;
-                "r_in_ohm":     r_in_ohm = value;
-                "tau_track_ns": tau_track_ns = value;
-                "tau_att_ns":   tau_att_ns = value;
-                "share_att":    share_att = value;
-                "c_hold_pf":    c_hold_pf = value;
-                "ron0_ohm":     ron0_ohm = value;
-                "ron1_ohm_v":   ron1_ohm_v = value;
-                "ron2_ohm_v2":  ron2_ohm_v2 = value;
-                "t_on_ns":      t_on_ns = value;
-                "t_hold_ns":    t_hold_ns = value;
-                "toff0_ps":     toff0_ps = value;
-                "toff1_ps_v":   toff1_ps_v = value;
-                "ped0_mv":      ped0_mv = value;
-                "ped1_mv_v":    ped1_mv_v = value;
-                "ped2_mv_v2":   ped2_mv_v2 = value;
-                "leak0_pa":     leak0_pa = value;
-                "leak1_pa_v":   leak1_pa_v = value;
-                "buf_off_mv":   buf_off_mv = value;
-                "buf_gain":     buf_gain = value;
-                "buf_tau_ns":   buf_tau_ns = value;
-                "buf_sr_v_ns":  buf_sr_v_ns = value;
-                "t_wake_ns":    t_wake_ns = value;
-                "rtg0_ohm":     rtg0_ohm = value;
-                "rtg1_ohm_v":   rtg1_ohm_v = value;
-                "c_tester_pf":  c_tester_pf = value;
-                "tline_park_v": tline_park_v = value;
-                "sigma_ktc_uv": sigma_ktc_uv = value;
-                "sigma_buf_uv": sigma_buf_uv = value;
-                "noise":        noise = value;
-                "tick_ns":      tick_ns = value;
-                "seed":         seed = $rtoi(value);
-                default: $fatal(1, "ls_model: %s: unknown parameter '%s'", path, name);
-            endcase
+            if (name == "k_att") k_att = value;
+            else if (name == "r_in_ohm") r_in_ohm = value;
+            else if (name == "tau_track_ns") tau_track_ns = value;
+            else if (name == "tau_att_ns") tau_att_ns = value;
+            else if (name == "kc_hold") kc_hold = value;
+            else if (name == "kc_track") kc_track = value;
+            else if (name == "share_att") share_att = value;
+            else if (name == "c_hold_pf") c_hold_pf = value;
+            else if (name == "ft_ratio") ft_ratio = value;
+            else if (name == "ron0_ohm") ron0_ohm = value;
+            else if (name == "ron1_ohm_v") ron1_ohm_v = value;
+            else if (name == "ron2_ohm_v2") ron2_ohm_v2 = value;
+            else if (name == "t_on_ns") t_on_ns = value;
+            else if (name == "t_hold_ns") t_hold_ns = value;
+            else if (name == "toff0_ps") toff0_ps = value;
+            else if (name == "toff1_ps_v") toff1_ps_v = value;
+            else if (name == "ped0_mv") ped0_mv = value;
+            else if (name == "ped1_mv_v") ped1_mv_v = value;
+            else if (name == "ped2_mv_v2") ped2_mv_v2 = value;
+            else if (name == "kick") kick = value;
+            else if (name == "leak0_pa") leak0_pa = value;
+            else if (name == "leak1_pa_v") leak1_pa_v = value;
+            else if (name == "buf_off_mv") buf_off_mv = value;
+            else if (name == "buf_gain") buf_gain = value;
+            else if (name == "buf_tau_ns") buf_tau_ns = value;
+            else if (name == "buf_sr_rise_v_ns") buf_sr_rise_v_ns = value;
+            else if (name == "buf_sr_fall_v_ns") buf_sr_fall_v_ns = value;
+            else if (name == "t_wake_ns") t_wake_ns = value;
+            else if (name == "rtg0_ohm") rtg0_ohm = value;
+            else if (name == "rtg1_ohm_v") rtg1_ohm_v = value;
+            else if (name == "rtg2_ohm_v2") rtg2_ohm_v2 = value;
+            else if (name == "c_tester_pf") c_tester_pf = value;
+            else if (name == "tline_park_v") tline_park_v = value;
+            else if (name == "sigma_ktc_uv") sigma_ktc_uv = value;
+            else if (name == "sigma_buf_uv") sigma_buf_uv = value;
+            else if (name == "noise") noise = value;
+            else if (name == "tick_ns") tick_ns = value;
+            else if (name == "seed") seed = $rtoi(value);
+            else $fatal(1, "ls_model: %s: unknown parameter '%s'", path, name);
             count = count + 1;
         end
         $fclose(fd);
         if (tau_track_ns <= 0 || tau_att_ns <= 0 || c_hold_pf <= 0 || buf_tau_ns <= 0
-            || buf_sr_v_ns <= 0 || c_tester_pf <= 0 || tick_ns <= 0)
+            || buf_sr_rise_v_ns <= 0 || buf_sr_fall_v_ns <= 0 || c_tester_pf <= 0 || tick_ns <= 0)
             $fatal(1, "ls_model: %s: a time constant, capacitance, slew rate or tick is not positive", path);
         $display("ls_model: %0d parameters from %s", count, path);
     endtask
 
     // Bring every node up to now
     task automatic advance();
-        real span, dt, target, slope, e, t_slew, tau_tl;
+        real span, dt, target, slope, e, sr, t_slew, tau_tl, att_before;
         span = $realtime - t_last;
         t_last = $realtime;
-        if (span <= 0.0) return;
         dt = span;
+        att_before = v_att;
 
-        // track: att and hold settle together, hold lags att by Ron CH
-        target = k_att * rail;
-        if (closed) begin
-            v_att = target + (v_att - target) * $exp(-dt / tau_track_ns);
-            slope = (target - v_att) / tau_track_ns;
-            v_hold = v_att - 1e-3 * ron_ohm(v_att) * c_hold_pf * slope;
-        end else begin
-            // hold: att follows the rail alone, hold droops by its leakage
-            v_att = target + (v_att - target) * $exp(-dt / tau_att_ns);
-            v_hold = v_hold + 1e-9 * (leak0_pa + leak1_pa_v * (v_att - v_hold)) * dt / c_hold_pf;
+        // att settles towards k_att rail, with the switch (and hold) or alone
+        target = k_att * rail_last;
+        if (dt > 0.0)
+            v_att = target + (v_att - target) * $exp(-dt / (closed ? tau_track_ns : tau_att_ns));
+
+        // a rail step reaches att at once through the attenuator's capacitors
+        if (rail != rail_last) begin
+            v_att = v_att + (closed ? kc_track : kc_hold) * (rail - rail_last);
+            rail_last = rail;
         end
 
-        // buffer: slew-limited first order, off in power-down
+        if (closed) begin
+            // track: hold lags att by Ron CH
+            slope = (k_att * rail - v_att) / tau_track_ns;
+            v_hold = v_att - 1e-3 * ron_ohm(v_att) * c_hold_pf * slope;
+        end else begin
+            // hold: att reaches hold through the open switch, and hold droops by its leakage
+            v_hold = v_hold + ft_ratio * (v_att - att_before)
+                + 1e-9 * (leak0_pa + leak1_pa_v * (v_att - v_hold)) * dt / c_hold_pf;
+        end
+
+        // buffer: slew-limited first order, off in power-down and until it wakes
         if (down || !awake) begin
             v_out = 0.0;
-        end else begin
-            target = buf_gain * (v_hold - 0.4) + 0.4 + 1e-3 * buf_off_mv + buf_noise;
+        end else if (dt > 0.0) begin
+            target = buf_target(v_hold) + buf_noise;
             e = target - v_out;
-            t_slew = ($abs(e) - buf_sr_v_ns * buf_tau_ns) / buf_sr_v_ns;
+            sr = (e > 0) ? buf_sr_rise_v_ns : buf_sr_fall_v_ns;
+            t_slew = ($abs(e) - sr * buf_tau_ns) / sr;
             if (t_slew > dt) begin
-                v_out = v_out + (e > 0 ? 1.0 : -1.0) * buf_sr_v_ns * dt;
+                v_out = v_out + ((e > 0) ? sr : -sr) * dt;
             end else begin
                 if (t_slew > 0) begin
-                    e = (e > 0 ? 1.0 : -1.0) * buf_sr_v_ns * buf_tau_ns;
+                    e = ((e > 0) ? sr : -sr) * buf_tau_ns;
                     dt = dt - t_slew;
                 end
                 v_out = target - e * $exp(-dt / buf_tau_ns);
             end
         end
 
-        // test line: out through the test gate into the tester, parked while the gate is off
-        // or the buffer is not awake
-        if (test_sw === 1'b1 && !down && awake) begin
+        // test line: out through the test gate into the tester; it stays where it is while the
+        // gate is off or the buffer is not awake
+        if (test_sw === 1'b1 && !down && awake && span > 0.0) begin
             tau_tl = 1e-3 * rtg_ohm(v_out) * c_tester_pf;
             v_tline = v_out + (v_tline - v_out) * $exp(-span / tau_tl);
         end
@@ -196,7 +223,7 @@ module ls_model (
         advance();
         if (!closed) return;
         closed = 1'b0;
-        v_hold = v_hold + residue_v(v_hold);
+        v_hold = v_hold + residue_v(v_hold) + kick * (buf_target(v_hold) - v_out);
         if (noise != 0.0) v_hold = v_hold + 1e-6 * sigma_ktc_uv * normal();
     endtask
 
@@ -212,7 +239,10 @@ module ls_model (
     // Start at rest, powered unless pd is high
     initial begin
         string path;
+        real noise_arg;
         if ($value$plusargs("model_params=%s", path)) load_params(path);
+        if ($value$plusargs("model_noise=%f", noise_arg)) noise = noise_arg;
+        rail_last = rail;
         v_att = k_att * rail;
         v_hold = v_att;
         v_tline = tline_park_v;
@@ -223,7 +253,7 @@ module ls_model (
         phi_m = 1'b0;
         awake = (pd !== 1'b1);
         t_release = 0.0;
-        v_out = awake ? buf_gain * (v_hold - 0.4) + 0.4 + 1e-3 * buf_off_mv : 0.0;
+        v_out = awake ? buf_target(v_hold) : 0.0;
         out = v_out;
     end
 

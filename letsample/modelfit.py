@@ -1,0 +1,273 @@
+"""Fits of the real-number model's parameters to letsample's block runs.
+
+Each function takes the waveforms or figures of one block deck (benches/model_*.sp) and returns a
+dict of model parameters, named as model/ls_model.sv reads them. Times are in seconds on the way in;
+parameters are in the units their names carry (ns, ps, pF, Ohm, mV, pA, V/ns). A run whose shape is
+not the one the deck promises (a missing hold, a step that never settles, a fit through too few
+points) raises FitError: a parameter is never guessed.
+"""
+
+import math
+
+import numpy as np
+
+from letsample import measure
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+# model_switch.sp: its periods
+SWITCH_HOLDS = 15
+STEADY = [0, 1, 2, 3, 4, 5, 6, 7, 8]
+SETTLING = [7, 8]
+RAMPS = [(9, 10), (11, 12), (13, 14)]
+HOLD_STEP = 6          # the rail steps in the hold of this period, 0.6 to 0.2 V at the switch
+
+
+class FitError(Exception):
+    """A block run that can't give the parameter it is read for."""
+
+
+def exp_fit(t, y):
+    """Fit y = a exp(-t / tau) to points of one sign; return (tau, a)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(t) < 3:
+        raise FitError(f"{len(t)} points are too few for an exponential")
+    if not (np.all(y > 0) or np.all(y < 0)):
+        raise FitError("an exponential's points change sign")
+    slope, intercept = np.polyfit(t, np.log(np.abs(y)), 1)
+    if slope >= 0:
+        raise FitError("the points do not decay")
+    return -1.0 / slope, math.copysign(math.exp(intercept), y[0])
+
+
+def poly_fit(x, y, degree, x0=0.4):
+    """Least-squares polynomial in (x - x0); coefficients from the constant up, and the largest
+    residual."""
+    x = np.asarray(x, dtype=float) - x0
+    y = np.asarray(y, dtype=float)
+    if len(x) <= degree:
+        raise FitError(f"{len(x)} points can't fix a polynomial of degree {degree}")
+    coeffs = np.polynomial.polynomial.polyfit(x, y, degree)
+    residual = np.max(np.abs(np.polynomial.polynomial.polyval(x, coeffs) - y))
+    return [float(c) for c in coeffs], float(residual)
+
+
+def _before(times, instant):
+    earlier = [s for s in times if s < instant]
+    if not earlier:
+        raise FitError(f"no edge before {instant * 1e9:.2f} ns")
+    return earlier[-1]
+
+
+def _after(times, instant):
+    later = [s for s in times if s > instant]
+    if not later:
+        raise FitError(f"no edge after {instant * 1e9:.2f} ns")
+    return later[0]
+
+
+def droop_v(params, v_att, v_hold, span_s):
+    """The model's droop over `span_s` seconds, in V."""
+    current = 1e-12 * (params["leak0_pa"] + params["leak1_pa_v"] * (v_att - v_hold))
+    return current * span_s / (1e-12 * params["c_hold_pf"])
+
+
+def fit_buffer(levels, ferr_mv, rtg_ohm, w, vdd):
+    """Buffer and test gate from model_buffer.sp: its operating points and its transient."""
+    if not len(levels) == len(ferr_mv) == len(rtg_ohm) == 5:
+        raise FitError(f"{len(levels)} buffer levels, {len(ferr_mv)} errors and {len(rtg_ohm)} "
+                       "test-gate resistances, 5 of each expected")
+    p = {}
+    (off, slope), _ = poly_fit(levels, ferr_mv, 1)
+    p["buf_off_mv"] = off
+    p["buf_gain"] = 1.0 + 1e-3 * slope
+    (r0, r1, r2), _ = poly_fit(levels, rtg_ohm, 2)
+    p["rtg0_ohm"], p["rtg1_ohm_v"], p["rtg2_ohm_v2"] = r0, r1, r2
+    if min(rtg_ohm) <= 0:
+        raise FitError("a test-gate resistance is not positive")
+
+    t, vin, vout = w["time"], w["inpv"], w["outv"]
+
+    def target(v):
+        return p["buf_gain"] * (v - 0.4) + 0.4 + 1e-3 * off
+
+    # ramp lag: inp rises at 3 mV/ns from 100 to 140 ns
+    slope = (measure.value_at(t, vin, 138e-9) - measure.value_at(t, vin, 128e-9)) / 10e-9
+    if slope <= 1e6:
+        raise FitError(f"the buffer's input ramp is {slope * 1e-6:.3f} mV/ns, 3 expected")
+    lag = target(measure.value_at(t, vin, 138e-9)) - measure.value_at(t, vout, 138e-9)
+    p["buf_tau_ns"] = 1e9 * lag / slope
+    if not 0.1 < p["buf_tau_ns"] < 50:
+        raise FitError(f"the buffer's ramp lag gives {p['buf_tau_ns']:.3f} ns")
+
+    # slew: the steepest slopes of the steps at 200 ns (down) and 300 ns (up)
+    rate = np.gradient(vout, t)
+    fall = (t > 200e-9) & (t < 240e-9)
+    rise = (t > 300e-9) & (t < 340e-9)
+    p["buf_sr_fall_v_ns"] = -1e-9 * float(np.min(rate[fall]))
+    p["buf_sr_rise_v_ns"] = 1e-9 * float(np.max(rate[rise]))
+    if min(p["buf_sr_fall_v_ns"], p["buf_sr_rise_v_ns"]) <= 0:
+        raise FitError("the buffer's output did not move in a slew step")
+
+    # wake: the first time after pd falls from which out stays within 0.2 mV of its end
+    releases = measure.crossings(t, w["pdv"], vdd / 2, "fall")
+    if len(releases) != 1:
+        raise FitError(f"{len(releases)} pd releases in the buffer run, 1 expected")
+    final = vout[-1]
+    outside = np.nonzero((t > releases[0]) & (np.abs(vout - final) > 0.2e-3))[0]
+    if len(outside) == 0 or outside[-1] == len(t) - 1:
+        raise FitError("the buffer's output never settles after pd falls")
+    t_valid = 1e9 * (t[outside[-1] + 1] - releases[0])
+    sr = p["buf_sr_rise_v_ns"]
+    tau = p["buf_tau_ns"]
+    step = abs(final)
+    own = tau * math.log(max(min(step, sr * tau) / 0.2e-3, 1.0))
+    if step > sr * tau:
+        own += (step - sr * tau) / sr
+    p["t_wake_ns"] = max(t_valid - own, 0.0)
+    return p
+
+
+def fit_leak(att_v, hold_v, leak_pa):
+    """Hold-node leakage from model_leak.sp: i = leak0 + leak1 (att - hold), into hold."""
+    if len(att_v) != 2 or len(hold_v) != 2 or len(leak_pa) != 2:
+        raise FitError("the leakage run must give two cases")
+    spread = [a - h for a, h in zip(att_v, hold_v)]
+    if abs(spread[0] - spread[1]) < 0.2:
+        raise FitError("the two leakage cases are too alike to fit a slope")
+    leak1 = (leak_pa[0] - leak_pa[1]) / (spread[0] - spread[1])
+    leak0 = leak_pa[0] - leak1 * spread[0]
+    return {"leak0_pa": leak0, "leak1_pa_v": leak1}
+
+
+def fit_noise(ktc_uv, buf_uv, att_nv, chold_pf, r_in_ohm, temp_c):
+    """Noise estimates and hold capacitance from model_noise.sp; the attenuator's density must be
+    that of its resistors (R1 || R2, a quarter of R1 + R2), within 20 %."""
+    kelvin = temp_c + ZERO_CELSIUS
+    expected = 1e9 * math.sqrt(4 * BOLTZMANN * kelvin * r_in_ohm / 4)
+    if not 0.8 < att_nv / expected < 1.25:
+        raise FitError(f"att noise {att_nv:.3f} nV/rtHz, {expected:.3f} expected from its "
+                       "resistors: the poly resistors do not make their noise")
+    if ktc_uv <= 0 or buf_uv <= 0 or chold_pf <= 0:
+        raise FitError("a noise figure or the hold capacitance is not positive")
+    return {"sigma_ktc_uv": ktc_uv, "sigma_buf_uv": buf_uv, "c_hold_pf": chold_pf}
+
+
+def fit_switch(w, vdd, params):
+    """Track, residue and turn-off instant from model_switch.sp. `params` must hold the leakage,
+    hold capacitance and buffer lag already fitted; the new parameters are returned."""
+    t = w["time"]
+
+    def at(name, instant):
+        return measure.value_at(t, w[name], instant)
+
+    holds = measure.hold_starts(t, w["phim"], vdd)
+    tracks = measure.hold_ends(t, w["phim"], vdd)
+    clk_falls = measure.crossings(t, w["clk"], vdd / 2, "fall")
+    clk_rises = measure.crossings(t, w["clk"], vdd / 2, "rise")
+    dummy_rises = measure.crossings(t, w["phid"], vdd / 2, "rise")
+    if len(holds) != SWITCH_HOLDS:
+        raise FitError(f"{len(holds)} holds in the switch run, {SWITCH_HOLDS} expected")
+    p = {}
+
+    # clock path delays
+    p["t_hold_ns"] = 1e9 * float(np.mean([h - _before(clk_falls, h) for h in holds]))
+    p["t_on_ns"] = 1e9 * float(np.mean([r - _before(clk_rises, r) for r in tracks]))
+
+    # divider and input resistance, at the end of each steady track
+    rails = np.array([at("rail", holds[k] - 1e-9) for k in STEADY])
+    atts = np.array([at("att", holds[k] - 1e-9) for k in STEADY])
+    currents = np.array([at("irail", holds[k] - 1e-9) for k in STEADY])
+    p["k_att"] = float(np.dot(rails, atts) / np.dot(rails, rails))
+    p["r_in_ohm"] = float(np.mean(rails / currents))
+
+    # on-resistance is fitted elsewhere; residue and feedthrough together, from the steady holds
+    rows, values = [], []
+    for k in STEADY:
+        h = holds[k]
+        a0 = at("att", h - 1e-9)
+        a40 = at("att", h + measure.ADC_DELAY)
+        held = at("hold", h + measure.ADC_DELAY)
+        x = a0 - 0.4
+        rows.append([1.0, x, x * x, a40 - a0])
+        values.append(held - a0 - droop_v(params, a40, held, measure.ADC_DELAY))
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    p["ped0_mv"], p["ped1_mv_v"], p["ped2_mv_v2"] = (1e3 * float(c) for c in solution[:3])
+    p["ft_ratio"] = float(solution[3])
+    p["ped_fit_residual_mv"] = 1e3 * float(np.max(np.abs(np.array(rows) @ solution - values)))
+
+    # turn-off instant and buffer kick, from the ramps up and down through three levels
+    levels, delays, kicks = [], [], []
+    for up, down in RAMPS:
+        early, late, slopes, refs = [], [], [], []
+        for k in (up, down):
+            h = holds[k]
+            slope = (at("att", h - 2e-9) - at("att", h - 12e-9)) / 10e-9
+            ref = at("att", h - 2e-9) + 2e-9 * slope
+            t_early = _after(dummy_rises, h) + 0.2e-9
+            early.append(at("hold", t_early) - ref - p["ft_ratio"] * (at("att", t_early) - ref))
+            a40 = at("att", h + measure.ADC_DELAY)
+            held = at("hold", h + measure.ADC_DELAY)
+            late.append(held - ref - p["ft_ratio"] * (a40 - ref)
+                        - droop_v(params, a40, held, measure.ADC_DELAY))
+            slopes.append(slope)
+            refs.append(ref)
+        if not slopes[0] > 1e6 > -1e6 > slopes[1]:
+            raise FitError(f"the ramps at {refs[0]:.3f} V are not one up and one down")
+        span = slopes[0] - slopes[1]
+        delay = (early[0] - early[1]) / span
+        total = (late[0] - late[1]) / span
+        level = 0.5 * (refs[0] + refs[1])
+        ron = p_ron(params, level)
+        levels.append(level)
+        delays.append(1e12 * delay + ron * params["c_hold_pf"])
+        kicks.append(1e9 * (total - delay) / params["buf_tau_ns"])
+    (p["toff0_ps"], p["toff1_ps_v"]), _ = poly_fit(levels, delays, 1)
+    p["kick"] = float(np.mean(kicks))
+
+    # track: hold after the switch closes onto a settled att, periods 7 and 8
+    taus, shares = [], []
+    for k in SETTLING:
+        close = _after(tracks, holds[k - 1])
+        h0 = at("hold", close - 2e-9)
+        a0 = at("att", close - 2e-9)
+        final = at("att", holds[k] - 1e-9)
+        if abs(a0 - h0) < 0.1:
+            raise FitError(f"period {k} does not start with att and hold apart")
+        span = np.arange(2.0, 15.01, 0.5) * 1e-9
+        gap = np.array([at("hold", close + s) for s in span]) - final
+        keep = np.abs(gap) > 1e-3
+        tau, amplitude = exp_fit(span[keep], gap[keep])
+        taus.append(tau)
+        shares.append((final + amplitude - h0) / (a0 - h0))
+    p["tau_track_ns"] = 1e9 * float(np.mean(taus))
+    p["share_att"] = float(np.mean(shares))
+
+    # att alone: the rail step in the hold of period HOLD_STEP
+    h = holds[HOLD_STEP]
+    close = _after(tracks, h)
+    before_rail, after_rail = at("rail", h + 2e-9), at("rail", close - 2e-9)
+    step_times = measure.crossings(t, w["rail"], 0.5 * (before_rail + after_rail),
+                                   "fall" if after_rail < before_rail else "rise")
+    step_times = [s for s in step_times if h < s < close]
+    if len(step_times) != 1:
+        raise FitError(f"{len(step_times)} rail steps in the hold of period {HOLD_STEP}, 1 expected")
+    start = step_times[0]
+    a_before = at("att", h + 2e-9)
+    a_final = at("att", close - 2e-9)
+    span = np.arange(3.0, 15.01, 0.5) * 1e-9
+    gap = np.array([at("att", start + s) for s in span]) - a_final
+    keep = np.abs(gap) > 0.2e-3
+    tau, amplitude = exp_fit(span[keep], gap[keep])
+    p["tau_att_ns"] = 1e9 * tau
+    p["kc_hold"] = (a_final + amplitude - a_before) / (after_rail - before_rail)
+    p["kc_track"] = p["kc_hold"] * p["share_att"]
+    return p
+
+
+def p_ron(params, v):
+    """On-resistance from the fitted polynomial, in Ohm."""
+    x = v - 0.4
+    return params["ron0_ohm"] + params["ron1_ohm_v"] * x + params["ron2_ohm_v2"] * x * x

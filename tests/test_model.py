@@ -1,0 +1,239 @@
+"""Known-answer tests of the model bench's measurements and fits (letsample/measure.py,
+letsample/modelfit.py, letsample/model.py) and of the model itself (model/ls_model.sv)."""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from letsample import measure, model, modelfit  # noqa: E402
+
+N, M = 1024, 497
+K = np.arange(N)
+SINE = 0.4 + 0.2 * np.sin(2 * np.pi * M * K / N)
+
+
+# ---- SNDR and the ideal ADC ----------------------------------------------------------------
+
+def test_sndr_known_answer_and_factor_two():
+    spur = 1e-4 * np.cos(2 * np.pi * 3 * K / N)
+    assert measure.sndr_db(SINE + spur, M) == pytest.approx(20 * math.log10(0.2 / 1e-4), abs=1e-6)
+    # twice the spur costs 6.02 dB; twice the signal gains it
+    assert measure.sndr_db(SINE + 2 * spur, M) == pytest.approx(20 * math.log10(0.2 / 2e-4), abs=1e-6)
+    assert measure.sndr_db(0.4 + 2 * (SINE - 0.4) + spur, M) == pytest.approx(
+        20 * math.log10(0.4 / 1e-4), abs=1e-6)
+
+
+def test_sndr_counts_every_bin_once():
+    # a tone at Nyquist has its whole amplitude squared as power, not half of it
+    nyquist = 1e-4 * (-1.0) ** K
+    assert measure.sndr_db(SINE + nyquist, M) == pytest.approx(10 * math.log10(0.02 / 1e-8), abs=1e-6)
+    # DC is not noise; a harmonic and a spur add
+    both = 1e-4 * np.cos(2 * np.pi * 2 * M * K / N) + 1e-4 * np.cos(2 * np.pi * 5 * K / N)
+    assert measure.sndr_db(SINE + 0.1 + both, M) == pytest.approx(
+        10 * math.log10(0.02 / 1e-8), abs=1e-6)
+
+
+def test_sndr_refuses_bad_records():
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(SINE, 496)                    # not coherent
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(SINE[:8], 3)                  # too short
+    bad = SINE.copy()
+    bad[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(bad, M)                       # garbled
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(0.4 + 1e-3 * np.cos(2 * np.pi * 7 * K / N), M)   # no tone at M
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(np.full(N, 0.4), M)           # nothing at all
+
+
+def test_quantiser_codes_and_sndr():
+    lsb = 0.4 / 1024
+    assert measure.quantise([0.2, 0.2 + lsb, 0.6 - 1e-9], 0.2, 0.6, 10) == pytest.approx(
+        [0.2 + lsb / 2, 0.2 + 1.5 * lsb, 0.6 - lsb / 2])
+    # clipped at both ends, and the right way round
+    assert measure.quantise([0.1, 0.7], 0.2, 0.6, 10) == pytest.approx([0.2 + lsb / 2, 0.6 - lsb / 2])
+    # a full-scale sine through an ideal 10-bit ADC: 6.02 N + 1.76 dB within 0.3 dB
+    coded = measure.quantise(SINE, 0.2, 0.6, 10)
+    assert measure.sndr_db(coded, M) == pytest.approx(6.02 * 10 + 1.76, abs=0.3)
+    # 9 bits lose about 6 dB
+    assert measure.sndr_db(measure.quantise(SINE, 0.2, 0.6, 9), M) == pytest.approx(
+        6.02 * 9 + 1.76, abs=0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.quantise(SINE, 0.6, 0.2, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.quantise([0.3, float("inf")], 0.2, 0.6, 10)
+
+
+# ---- fits ------------------------------------------------------------------------------------
+
+def test_exp_fit_known_answer():
+    t = np.linspace(1e-9, 10e-9, 12)
+    tau, amplitude = modelfit.exp_fit(t, -0.05 * np.exp(-t / 4e-9))
+    assert tau == pytest.approx(4e-9, rel=1e-9)
+    assert amplitude == pytest.approx(-0.05, rel=1e-9)
+    with pytest.raises(modelfit.FitError):
+        modelfit.exp_fit(t, np.exp(t / 4e-9))          # grows
+    with pytest.raises(modelfit.FitError):
+        modelfit.exp_fit(t, np.cos(t / 1e-9))          # changes sign
+    with pytest.raises(modelfit.FitError):
+        modelfit.exp_fit(t[:2], np.exp(-t[:2] / 4e-9))
+
+
+def test_poly_fit_known_answer():
+    x = [0.2, 0.3, 0.4, 0.5, 0.6]
+    y = [-0.36 + 1.3 * (v - 0.4) - 1.1 * (v - 0.4) ** 2 for v in x]
+    coeffs, residual = modelfit.poly_fit(x, y, 2)
+    assert coeffs == pytest.approx([-0.36, 1.3, -1.1])
+    assert residual < 1e-12
+    with pytest.raises(modelfit.FitError):
+        modelfit.poly_fit(x[:2], y[:2], 2)
+
+
+def test_leak_fit_both_orders():
+    # i = -6 pA + 8 pA/V (att - hold)
+    att, hold = [0.59, 0.2], [0.2, 0.59]
+    leak = [-6 + 8 * 0.39, -6 - 8 * 0.39]
+    one = modelfit.fit_leak(att, hold, leak)
+    other = modelfit.fit_leak(att[::-1], hold[::-1], leak[::-1])
+    for fit in (one, other):
+        assert fit["leak0_pa"] == pytest.approx(-6.0)
+        assert fit["leak1_pa_v"] == pytest.approx(8.0)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_leak([0.4, 0.41], [0.4, 0.4], [-6, -6])
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_leak([0.6], [0.2], [-3])
+
+
+def test_noise_fit_needs_noisy_resistors():
+    r_in = 2932.0
+    density = 1e9 * math.sqrt(4 * modelfit.BOLTZMANN * 300.15 * r_in / 4)
+    fit = modelfit.fit_noise(45.8, 243.0, density, 2.99, r_in, 27.0)
+    assert fit == {"sigma_ktc_uv": 45.8, "sigma_buf_uv": 243.0, "c_hold_pf": 2.99}
+    for wrong in (0.5 * density, 2 * density, 0.0):
+        with pytest.raises(modelfit.FitError):
+            modelfit.fit_noise(45.8, 243.0, wrong, 2.99, r_in, 27.0)
+
+
+def buffer_run(tau_ns, rise, fall, wake_ns):
+    """A slew-limited first-order follower on the buffer deck's stimulus, 0.01 ns steps."""
+    t = np.arange(0, 1400e-9, 0.01e-9)
+    inp = np.interp(t, [0, 100e-9, 140e-9, 200e-9, 201e-9, 300e-9, 301e-9, 1400e-9],
+                    [0.4, 0.4, 0.52, 0.52, 0.2, 0.2, 0.6, 0.6])
+    pdv = np.where((t > 400.1e-9) & (t < 900.1e-9), 1.8, 0.0)
+    out = np.empty_like(t)
+    v = 0.4
+    dt = t[1] - t[0]
+    for i, (x, p) in enumerate(zip(inp, pdv)):
+        if p > 0.9 or 900.1e-9 < t[i] < 900.1e-9 + wake_ns * 1e-9:
+            v = 0.0
+        else:
+            step = (x - v) / tau_ns * 0.01
+            v += float(np.clip(step, -fall * 0.01, rise * 0.01))
+        out[i] = v
+    return {"time": t, "inpv": inp, "outv": out, "pdv": pdv}
+
+
+def test_buffer_fit_known_answer():
+    w = buffer_run(3.0, 0.05, 0.08, 80.0)
+    levels = [0.2, 0.3, 0.4, 0.5, 0.6]
+    ferr = [-0.12 + 0.01 * (v - 0.4) for v in levels]
+    rtg = [420 + 600 * (v - 0.4) for v in levels]
+    p = modelfit.fit_buffer(levels, ferr, rtg, w, 1.8)
+    assert p["buf_off_mv"] == pytest.approx(-0.12)
+    assert p["buf_gain"] == pytest.approx(1.00001)
+    assert p["rtg1_ohm_v"] == pytest.approx(600.0)
+    assert p["buf_tau_ns"] == pytest.approx(3.0, rel=0.02)
+    assert p["buf_sr_rise_v_ns"] == pytest.approx(0.05, rel=0.02)
+    assert p["buf_sr_fall_v_ns"] == pytest.approx(0.08, rel=0.02)
+    assert p["t_wake_ns"] == pytest.approx(80.0, abs=2.0)
+    # rise and fall swapped show as swapped
+    q = modelfit.fit_buffer(levels, ferr, rtg, buffer_run(3.0, 0.08, 0.05, 80.0), 1.8)
+    assert q["buf_sr_rise_v_ns"] == pytest.approx(0.08, rel=0.02)
+    assert q["buf_sr_fall_v_ns"] == pytest.approx(0.05, rel=0.02)
+
+
+def test_buffer_fit_refuses_a_dead_buffer():
+    w = buffer_run(3.0, 0.05, 0.08, 80.0)
+    w["outv"] = np.full_like(w["outv"], 0.4)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer([0.2, 0.3, 0.4, 0.5, 0.6], [0] * 5, [400] * 5, w, 1.8)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer([0.2, 0.3, 0.4], [0] * 3, [400] * 3, w, 1.8)
+
+
+def test_switch_fit_refuses_a_run_without_holds():
+    t = np.linspace(0, 1.5e-6, 1000)
+    w = {name: np.full_like(t, 0.4) for name in ("clk", "phim", "phid", "rail", "att", "hold",
+                                                 "out", "irail")}
+    w["time"] = t
+    with pytest.raises((modelfit.FitError, measure.MeasureError)):
+        modelfit.fit_switch(w, 1.8, {})
+
+
+# ---- the bench's reading of the chain's sweep --------------------------------------------
+
+def test_sweep_stimulus_reads_the_pedestal_deck():
+    points, timing, stop_ns = model.sweep_stimulus(2950.0)
+    share = 2950.0 / 3000.0
+    assert points[0] == pytest.approx((0.0, 0.4 * share))
+    assert points[-1] == pytest.approx((1856.0, 1.2 * share))
+    assert timing == pytest.approx({"rise_ns": 0.25, "high_ns": 50.0, "period_ns": 100.0})
+    assert stop_ns == pytest.approx(2100.0)
+
+
+def test_sweep_stimulus_refuses_a_garbled_deck():
+    with pytest.raises(model.BenchError):
+        model.sweep_stimulus(2950.0, "title\nvrail a 0 PWL(0 0.4 1n)\nvclk c 0 PULSE(0 1 0 1n 1n 49n 100n)\n.tran 1n 1u\n")
+    with pytest.raises(model.BenchError):
+        model.sweep_stimulus(2950.0, "title\n* nothing here\n")
+
+
+# ---- the model itself ------------------------------------------------------------------------
+
+def run_model(tmp_path, params, stim, extra=()):
+    """Build and run ls_model's testbench; return its samples (t_hold, att, out, hold)."""
+    (tmp_path / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in params.items()))
+    (tmp_path / "stim.txt").write_text("".join(f"{t} {v}\n" for t, v in stim))
+    sources = [os.path.join(ROOT, s) for s in model.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", *sources], cwd=tmp_path, check=True)
+    subprocess.run(["vvp", "-n", "tb.vvp", "+model_params=params.txt", "+stim=stim.txt",
+                    "+samples=samples.txt", "+stop_ns=1000", *extra], cwd=tmp_path, check=True,
+                   capture_output=True)
+    return np.loadtxt(tmp_path / "samples.txt", skiprows=1)
+
+
+IDEAL = {"ped0_mv": 1.0, "ped1_mv_v": 0.0, "ped2_mv_v2": 0.0, "kick": 0.0, "ft_ratio": 0.0,
+         "leak0_pa": 0.0, "leak1_pa_v": 0.0, "buf_gain": 1.0, "buf_off_mv": 0.0, "noise": 0,
+         "toff0_ps": 0.0, "toff1_ps_v": 0.0}
+
+
+def test_model_pedestal_known_answer(tmp_path):
+    # residue +1 mV, a perfect buffer: every held sample is att + 1 mV; then -1 mV with a
+    # 0.1 mV offset: -0.9 mV
+    stim = [(0, 0.4), (300, 0.4), (301, 1.2)]
+    data = run_model(tmp_path, IDEAL, stim)
+    assert 1e3 * (data[1:, 2] - data[1:, 1]) == pytest.approx(np.full(len(data) - 1, 1.0), abs=0.002)
+    data = run_model(tmp_path, dict(IDEAL, ped0_mv=-1.0, buf_off_mv=0.1), stim)
+    assert 1e3 * (data[1:, 2] - data[1:, 1]) == pytest.approx(np.full(len(data) - 1, -0.9), abs=0.002)
+    # the residue's slope: 2 mV/V reads +0.4 mV at 0.6 V and -0.4 mV at 0.2 V
+    data = run_model(tmp_path, dict(IDEAL, ped0_mv=0.0, ped1_mv_v=2.0), stim)
+    assert 1e3 * (data[1, 2] - data[1, 1]) == pytest.approx(-0.4, abs=0.002)
+    assert 1e3 * (data[-1, 2] - data[-1, 1]) == pytest.approx(0.4, abs=0.002)
+
+
+def test_model_refuses_bad_parameters(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        run_model(tmp_path, dict(IDEAL, not_a_parameter=1.0), [(0, 0.8)])
+    with pytest.raises(subprocess.CalledProcessError):
+        run_model(tmp_path, dict(IDEAL, tau_track_ns=-1.0), [(0, 0.8)])
+    with pytest.raises(subprocess.CalledProcessError):
+        run_model(tmp_path, dict(IDEAL, k_att=""), [(0, 0.8)])
