@@ -82,3 +82,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# ---- the real-number model ----------------------------------------------------------------
+#   make model          the model bench at tt: block fits, the chain's pedestal, ped_err_mv, sndr_db
+#   make model-records  outside CI: the model bench at every corner and the model's long records
+#                       (a fine ramp and 8,192-sample spectra) -> doc/model-records.md
+.PHONY: model model-records
+
+model: netlist layout
+	signoff sim signoff/letsample.toml model --corner tt --out build/signoff/model
+
+model-records: netlist layout
+	python3 -m letsample.model_records

@@ -12,45 +12,46 @@ module ls_model (
     output real  tline
 );
 
-    // Parameters: typical corner (tt, 1.8 V, 27 C). A file named by +model_params=FILE, one
-    // "name value" pair a line, replaces any of them at time 0; +model_noise=0 or 1 then sets noise.
-    real k_att          = 0.5;        // att / rail at the pin
-    real r_in_ohm       = 2935.0;     // rail pin to vss through the attenuator
-    real tau_track_ns   = 3.9;        // att and hold together, switch closed
-    real tau_att_ns     = 3.0;        // att alone, switch open
-    real kc_hold        = 0.49;       // att's immediate share of a rail step, switch open
-    real kc_track       = 0.25;       // and with the switch closed
-    real share_att      = 0.5;        // att side's part of the capacitance shared at track start
-    real c_hold_pf      = 3.0;        // hold node, with the switch's and buffer's parts
-    real ft_ratio       = 0.004;      // att to hold through the open switch
-    real ron0_ohm       = 9.6;        // main switch on-resistance at 0.4 V
-    real ron1_ohm_v     = 13.3;       // its slope with the input
-    real ron2_ohm_v2    = 0.0;        // its curvature
-    real t_on_ns        = 1.8;        // control rise to the switch closing
-    real t_hold_ns      = 1.33;       // control fall to hold begins (phi_m through vdd/2)
-    real toff0_ps       = 0.0;        // switch opens this long after hold begins, at 0.4 V
-    real toff1_ps_v     = -65.0;      // and moves with the input by this much a volt
-    real ped0_mv        = -0.39;      // charge residue on hold at 0.4 V
-    real ped1_mv_v      = 1.35;       // its slope
-    real ped2_mv_v2     = 0.4;        // its curvature
-    real kick           = 0.12;       // hold moves by this part of the buffer's lag at opening
-    real leak0_pa       = 0.0;        // hold node leakage, att and hold equal
-    real leak1_pa_v     = 2.0;        // its growth with att less hold
-    real buf_off_mv     = -0.05;      // buffer offset at 0.4 V out
-    real buf_gain       = 0.99975;    // buffer gain, hold to out
-    real buf_tau_ns     = 6.0;        // buffer settling, small signal
-    real buf_sr_rise_v_ns = 0.05;     // buffer slew rate, rising
-    real buf_sr_fall_v_ns = 0.08;     // and falling
-    real t_wake_ns      = 230.0;      // bias and buffer start-up after pd falls
-    real rtg0_ohm       = 470.0;      // test gate on-resistance at 0.4 V
-    real rtg1_ohm_v     = 600.0;      // its slope
-    real rtg2_ohm_v2    = 0.0;        // its curvature
-    real c_tester_pf    = 50.0;       // tester's load on tline
-    real tline_park_v   = 0.0;        // where the tester left tline
-    real sigma_ktc_uv   = 45.0;       // sampled noise on hold (.noise estimate)
-    real sigma_buf_uv   = 30.0;       // buffer noise at out (.noise estimate)
-    real noise          = 1.0;        // 1 adds the noise estimates, 0 leaves them out
-    real tick_ns        = 0.5;        // longest step between updates of out and tline
+    // Parameters as the model bench fitted them at the typical corner (tt, 1.8 V, 27 C). A file
+    // named by +model_params=FILE, one "name value" pair a line, replaces any of them at time 0;
+    // +model_noise=0 or 1 then sets noise.
+    real k_att = 0.500001;              // att / rail at the pin
+    real r_in_ohm = 2932.3;             // rail pin to vss through the attenuator
+    real tau_track_ns = 3.948;          // att and hold together, switch closed
+    real tau_att_ns = 2.257;            // att alone, switch open
+    real kc_hold = 0.4565;              // att's immediate share of a rail step, switch open
+    real kc_track = 0.1844;             // and with the switch closed
+    real share_att = 0.4039;            // att side's part of the capacitance shared at track start
+    real c_hold_pf = 2.987;             // hold node, with the switch's and buffer's parts
+    real ft_ratio = 0.003982;           // att to hold through the open switch
+    real ron0_ohm = 8.79;               // main switch on-resistance at 0.4 V
+    real ron1_ohm_v = 12.91;            // its slope with the input
+    real ron2_ohm_v2 = 26.01;           // its curvature
+    real t_on_ns = 1.822;               // control rise to the switch closing
+    real t_hold_ns = 1.327;             // control fall to hold begins (phi_m through vdd/2)
+    real toff0_ps = 84.28;              // switch opens this long after hold begins, at 0.4 V
+    real toff1_ps_v = -24.57;           // and moves with the input by this much a volt
+    real ped0_mv = -0.3621;             // charge residue on hold at 0.4 V
+    real ped1_mv_v = 1.292;             // its slope
+    real ped2_mv_v2 = -1.11;            // its curvature
+    real kick = 0.1179;                 // hold moves by this part of the buffer's lag at opening
+    real leak0_pa = -6.726;             // hold node leakage, att and hold equal
+    real leak1_pa_v = 8.194;            // its growth with att less hold
+    real buf_off_mv = -0.1169;          // buffer offset at 0.4 V out
+    real buf_gain = 0.99999247;         // buffer gain, hold to out
+    real buf_tau_ns = 3.31;             // buffer lag on a ramp, first order
+    real buf_sr_rise_v_ns = 0.05122;    // buffer slew rate, rising
+    real buf_sr_fall_v_ns = 0.0811;     // and falling
+    real t_wake_ns = 78.92;             // bias and buffer start-up after pd falls
+    real rtg0_ohm = 421.0;              // test gate on-resistance at 0.4 V
+    real rtg1_ohm_v = 594.0;            // its slope
+    real rtg2_ohm_v2 = 1165.3;          // its curvature
+    real c_tester_pf = 50.0;            // tester's load on tline
+    real tline_park_v = 0.0;            // where the tester left tline
+    real sigma_ktc_uv = 45.81;          // sampled noise on hold (.noise estimate)
+    real sigma_buf_uv = 243.2;          // buffer noise at out (.noise estimate)
+    real noise = 1.0;                   // 1 adds the noise estimates, 0 leaves them out
+    real tick_ns = 0.5;                 // longest step between updates of out and tline
 
     integer seed = 1;
 
@@ -218,13 +219,19 @@ module ls_model (
         tline = v_tline;
     endtask
 
-    // Switch opens: sample att, with the residue and kT/C noise
+    // Switch opens: sample att, with the residue, the buffer's kick and kT/C noise; the
+    // buffer's noise for this hold is drawn after its lag is taken
     task automatic open_switch();
+        real lag;
         advance();
         if (!closed) return;
         closed = 1'b0;
-        v_hold = v_hold + residue_v(v_hold) + kick * (buf_target(v_hold) - v_out);
-        if (noise != 0.0) v_hold = v_hold + 1e-6 * sigma_ktc_uv * normal();
+        lag = (awake && !down) ? buf_target(v_hold) + buf_noise - v_out : 0.0;
+        v_hold = v_hold + residue_v(v_hold) + kick * lag;
+        if (noise != 0.0) begin
+            v_hold = v_hold + 1e-6 * sigma_ktc_uv * normal();
+            buf_noise = 1e-6 * sigma_buf_uv * normal();
+        end
     endtask
 
     // Switch closes: att and hold share charge, then settle together
@@ -297,12 +304,12 @@ module ls_model (
                 #(t_hold_ns);
                 advance();
                 phi_m = 1'b0;
-                if (noise != 0.0) buf_noise = 1e-6 * sigma_buf_uv * normal();
             end
         join_none
     end
 
-    // Power-down: the switch opens, the buffer stops; after release it wakes in t_wake_ns
+    // Power-down: the switch opens and the buffer stops; on release the switch follows the
+    // control again, and the buffer wakes t_wake_ns later
     always @(down) begin
         advance();
         if ($realtime == 0.0) begin
@@ -318,8 +325,15 @@ module ls_model (
             t_release = $realtime;
             fork
                 begin
+                    #(t_on_ns);
+                    if (ctl === 1'b1 && !down) begin
+                        phi_m = 1'b1;
+                        close_switch();
+                    end
+                end
+                begin
                     #(t_wake_ns);
-                    if (!down && $realtime - t_release >= t_wake_ns - 1e-6) begin
+                    if (!down && $realtime - t_release >= t_wake_ns - 0.002) begin
                         advance();
                         awake = 1'b1;
                     end

@@ -1,0 +1,98 @@
+# ls_model: the real-number model of ls_core
+
+ls_model (model/ls_model.sv) is a SystemVerilog model of the analog chain ls_core with real-valued
+ports. It follows the chain's equations block by block, and the model bench fits its parameters
+from block simulations of the same netlists that signoff simulates, at the corner you run it at.
+Use it where a transistor run is too long: the sequencer's self-checking bench, long linearity
+ramps and long spectra.
+
+## Ports
+
+| port | direction | type | meaning |
+|---|---|---|---|
+| rail | in | real, V | the monitored rail at the pin (0.4 to 1.2 V) |
+| clk | in | logic | bench clock, high = track; hold begins after its falling edge |
+| pd | in | logic | 1 = power-down: the switch stays open and the buffer is off |
+| seq_en | in | logic | 1 = test mode: the switch follows seq_track instead of clk |
+| seq_track | in | logic | the sequencer's track pulse |
+| test_sw | in | logic | 1 = the test gate connects out to tline |
+| out | out | real, V | the buffer's output (the ADC input) |
+| tline | out | real, V | the test line, loaded by the tester's 50 pF |
+
+The timescale is 1 ns / 1 ps. Compile it with `iverilog -g2012`. Its parameters are read at time 0
+from the file named by `+model_params=FILE` (one `name value` pair a line, `#` for comments, an
+unknown name or a line that can't be read stops the run). Without the plusarg, the model uses the
+values fitted at tt that are written in it. `+model_noise=0` turns the noise off, and
+`+model_noise=1` turns it on (the default).
+
+## Equations
+
+The model keeps four states (att, hold, out and tline) and brings them up to date at every input
+event and every 0.5 ns (tick_ns).
+
+- Track. att settles towards k_att times the rail with tau_track_ns. A rail step reaches att at once
+  through the attenuator's capacitors (kc_track of the step). hold lags att by Ron CH times the slope
+  of att, with Ron = ron0 + ron1 x + ron2 x^2 and x the input less 0.4 V.
+- Track start. The switch closes t_on_ns after the control rises, and att and hold share charge
+  (share_att is the att side's part) before they settle together.
+- Sampling. phi_m falls t_hold_ns after the control falls ("hold begins"). The switch opens
+  toff0 + toff1 x after that, so the sampling instant moves with the input. On opening, hold gains the
+  residue ped0 + ped1 x + ped2 x^2 (the pedestal as a function of the input), kick times the buffer's
+  lag at that instant (the buffer's input pair returns charge to hold as it settles), and, with noise
+  on, a draw of sigma_ktc_uv.
+- Hold. att settles alone with tau_att_ns (kc_hold of a rail step at once), hold follows att's
+  changes by ft_ratio through the open switch, and hold droops by leak0 + leak1 (att - hold) on
+  c_hold_pf.
+- Buffer. out follows buf_gain (hold - 0.4) + 0.4 + buf_off_mv as a first-order lag of buf_tau_ns,
+  limited to buf_sr_rise and buf_sr_fall. With noise on, a draw of sigma_buf_uv is added to each
+  hold's target as the switch opens, which is what the ADC sees at its instant. The buffer's kick
+  is taken from its lag without that noise.
+- Power-down. pd opens the switch and turns the buffer off (out reads 0 V, which is not a valid
+  sample). After pd falls the switch follows its control again, and the buffer starts t_wake_ns later
+  and slews from 0 V. Note that the model treats an unknown pd as power-down.
+- Test line. While test_sw is high and the buffer is awake, tline settles towards out through the
+  test gate's on-resistance (rtg0 + rtg1 x + rtg2 x^2) into c_tester_pf. Otherwise it stays where it
+  was, starting from tline_park_v.
+
+The noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. sigma_ktc_uv is the noise on hold in track, integrated from
+10 kHz to 100 GHz, which the switch freezes at each opening. sigma_buf_uv is the buffer's own output
+noise over the same band. The draws come from $dist_normal with a fixed seed (seed, 1 by default).
+
+## Model bench
+
+The bench `model` is a command bench in signoff/letsample.toml. Run it with `make model`, which
+calls:
+
+    signoff sim signoff/letsample.toml model --corner tt --out build/signoff/model
+
+It runs four block decks through signoff's header and netlist, fits the parameters, runs the chain's
+own pedestal sweep (benches/pedestal.sp on ls_core, transistors), runs the model in Icarus over the
+same sweep and prints the largest gap as ped_err_mv. The chain's pedestal is never an input of the
+fit. Any failed simulation, fit or measurement stops the bench with exit code 1.
+
+| deck | blocks, loaded as in the chain | parameters |
+|---|---|---|
+| benches/model_noise.sp | the chain in track, the buffer, the switch in hold, ls_atten alone | sigma_ktc_uv, sigma_buf_uv, c_hold_pf, ron0 to ron2; it checks that the poly resistors make their thermal noise |
+| benches/model_leak.sp | ls_atten, ls_switch, ls_holdcap and the buffer, with the clock path | leak0, leak1 |
+| benches/model_buffer.sp | ls_ota with ls_bias, the ADC's 2 pF and the test gate off into 50 pF | buf_off_mv, buf_gain, buf_tau_ns, buf_sr_rise, buf_sr_fall, t_wake_ns, rtg0 to rtg2 |
+| benches/model_switch.sp | ls_atten, ls_switch, ls_holdcap, ls_clkgen, ls_clkdrv and the buffer on hold | k_att, r_in_ohm, t_on_ns, t_hold_ns, residue, ft_ratio, toff0, toff1, kick, tau_track_ns, share_att, tau_att_ns, kc_hold, kc_track |
+
+The bench prints every parameter (fit_NAME), each hold's pedestal from the chain and the model
+(ped_chain_mv, ped_model_mv, ped_gap_mv), and these figures:
+
+| figure | meaning | row |
+|---|---|---|
+| ped_err_mv | largest gap between the model's pedestal and the chain's over the 18 holds of the sweep | model_agree, at most 0.5 mV at tt |
+| sndr_db | SNDR of the front end alone, from the model with its .noise estimates, 1,024 samples, 497 cycles (4.85 MHz), 800 mVpp rail | sndr_model, at least 60 dB (stretch) |
+| sndr_adc10_db | the same record through an ideal 10-bit quantiser over 0.2 to 0.6 V | none |
+| thd_model_db | harmonics 2 to 9 of the same record without noise | none |
+| snr_ktc_calc_db | the SNR that the kT/C estimate alone allows, computed, not simulated | none |
+
+The bench takes about 100 s at tt on one core, of which the chain's pedestal sweep is about 35 s.
+
+## Long records
+
+`make model-records` runs the model bench at the five locked corners and then, with the parameters
+fitted at tt, a rail ramp over the whole range (4,096 samples) and spectra of 8,192 samples. Its
+results, failures too, are written to doc/model-records.md.
