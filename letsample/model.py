@@ -1,14 +1,7 @@
-"""Model bench: fit ls_model from the block decks, then hold it against the chain's pedestal
+"""Model bench: ls_model fitted from the block decks and held against the chain's pedestal
 
-`python3 -m letsample.model` runs under `signoff sim` or `signoff run` at the corner that signoff
-gives it (SIGNOFF_*), in $SIGNOFF_DIR:
-  1. the block decks benches/model_noise.sp, model_leak.sp, model_buffer.sp and model_switch.sp,
-     each through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, one ngspice run at a time;
-  2. the model's parameters fitted from them (letsample.modelfit), written to model_params.txt;
-  3. the chain's own pedestal sweep, benches/pedestal.sp on ls_core, on transistors;
-  4. ls_model in Icarus over the same sweep, without noise: ped_err_mv, the largest gap;
-  5. ls_model on a coherent sine of 1,024 samples with its noise estimates from .noise: sndr_db.
-The chain's pedestal is only compared with, never fitted to. Any failed run or fit exits 1.
+It runs under signoff at the corner signoff gives it and works in $SIGNOFF_DIR. The chain's pedestal
+is only compared with, never fitted to.
 """
 
 import argparse
@@ -38,6 +31,7 @@ SNDR_SAMPLES = 1024
 SNDR_CYCLES = 497
 SNDR_WARMUP = 16
 RAIL_MID, RAIL_AMP = 0.8, 0.4
+SINE_STEP_NS = 0.25          # the sine's update step; the model draws straight lines between
 ADC_LOW, ADC_HIGH, ADC_BITS = 0.2, 0.6, 10
 
 
@@ -240,7 +234,7 @@ def model_sine(folder, params_path, noise, samples=SNDR_SAMPLES, cycles=SNDR_CYC
     name = name or f"model_sine_noise{noise}.txt"
     data = run_model(folder, params_path, name,
                      [f"+model_noise={noise}", f"+sine_offset={RAIL_MID}", f"+sine_amp={RAIL_AMP}",
-                      f"+sine_mhz={f_mhz:.9f}", f"+stop_ns={stop_ns}"])
+                      f"+sine_mhz={f_mhz:.9f}", f"+stop_ns={stop_ns}", f"+step_ns={SINE_STEP_NS}"])
     record = data[SNDR_WARMUP:SNDR_WARMUP + samples, 2]
     if len(record) != samples:
         raise BenchError(f"{len(record)} samples in the sine record, {samples} expected")

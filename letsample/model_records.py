@@ -1,10 +1,4 @@
-"""Model records too long for CI
-
-`make model-records` runs the model bench at each locked corner through `signoff sim`, then takes
-the parameters it fitted at tt and runs ls_model in Icarus on two long records: a slow rail ramp
-over the whole input range (linearity) and a coherent sine of 8,192 samples (spectrum). The results,
-failures too, go to doc/model-records.md.
-"""
+"""Model records too long for CI, written to doc/model-records.md"""
 
 import argparse
 import datetime
@@ -26,7 +20,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "fs_cold"]
 RAMP_SAMPLES = 4096
 SPECTRUM_SAMPLES = 8192
 SPECTRUM_CYCLES = 3977          # 4.855 MHz, prime to 8,192
-STEP_NS = 0.2                   # the rail's update step in Icarus
+STEP_NS = 0.25                  # the rail's update step in Icarus
 WARMUP = 16
 
 

@@ -1,10 +1,7 @@
-"""Fits of the real-number model's parameters to letsample's block runs.
+"""Fits of ls_model's parameters to the block decks (benches/model_*.sp)
 
-Each function takes the waveforms or figures of one block deck (benches/model_*.sp) and returns a
-dict of model parameters, named as model/ls_model.sv reads them. Times are in seconds on the way in;
-parameters are in the units their names carry (ns, ps, pF, Ohm, mV, pA, V/ns). A run whose shape is
-not the one the deck promises (a missing hold, a step that never settles, a fit through too few
-points) raises FitError: a parameter is never guessed.
+Parameters carry their units in their names, as model/ls_model.sv reads them. A run whose shape is
+not the one its deck promises raises FitError: a parameter is never guessed.
 """
 
 import math
@@ -198,8 +195,11 @@ def fit_switch(w, vdd, params):
     p["ft_ratio"] = float(solution[3])
     p["ped_fit_residual_mv"] = 1e3 * float(np.max(np.abs(np.array(rows) @ solution - values)))
 
-    # turn-off instant and buffer kick, from the ramps up and down through three levels
-    levels, delays, kicks = [], [], []
+    # turn-off instant and buffer kick, from the ramps up and down through three levels. Just
+    # after the dummy's edge the held value gives the switch's own delay; at the ADC instant the
+    # buffer's kick has added to it. The kick's mean is taken from the difference, and the delay's
+    # change with the input from the ADC instant, which is what the ADC sees.
+    levels, early_delays, totals = [], [], []
     for up, down in RAMPS:
         early, late, slopes, refs = [], [], [], []
         for k in (up, down):
@@ -217,15 +217,14 @@ def fit_switch(w, vdd, params):
         if not slopes[0] > 1e6 > -1e6 > slopes[1]:
             raise FitError(f"the ramps at {refs[0]:.3f} V are not one up and one down")
         span = slopes[0] - slopes[1]
-        delay = (early[0] - early[1]) / span
-        total = (late[0] - late[1]) / span
-        level = 0.5 * (refs[0] + refs[1])
-        ron = p_ron(params, level)
-        levels.append(level)
-        delays.append(1e12 * delay + ron * params["c_hold_pf"])
-        kicks.append(1e9 * (total - delay) / params["buf_tau_ns"])
+        levels.append(0.5 * (refs[0] + refs[1]))
+        early_delays.append((early[0] - early[1]) / span)
+        totals.append((late[0] - late[1]) / span)
+    kick_delay = float(np.mean(totals) - np.mean(early_delays))
+    p["kick"] = 1e9 * kick_delay / params["buf_tau_ns"]
+    delays = [1e12 * (total - kick_delay) + p_ron(params, level) * params["c_hold_pf"]
+              for level, total in zip(levels, totals)]
     (p["toff0_ps"], p["toff1_ps_v"]), _ = poly_fit(levels, delays, 1)
-    p["kick"] = float(np.mean(kicks))
 
     # track: hold after the switch closes onto a settled att, periods 7 and 8
     taus, shares = [], []

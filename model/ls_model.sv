@@ -29,8 +29,8 @@ module ls_model (
     real ron2_ohm_v2 = 26.01;           // its curvature
     real t_on_ns = 1.822;               // control rise to the switch closing
     real t_hold_ns = 1.327;             // control fall to hold begins (phi_m through vdd/2)
-    real toff0_ps = 84.28;              // switch opens this long after hold begins, at 0.4 V
-    real toff1_ps_v = -24.57;           // and moves with the input by this much a volt
+    real toff0_ps = 84.81;              // switch opens this long after hold begins, at 0.4 V
+    real toff1_ps_v = 55.03;           // and moves with the input by this much a volt
     real ped0_mv = -0.3621;             // charge residue on hold at 0.4 V
     real ped1_mv_v = 1.292;             // its slope
     real ped2_mv_v2 = -1.11;            // its curvature
@@ -55,9 +55,13 @@ module ls_model (
 
     integer seed = 1;
 
+    // longest time over which a change of rail is spread
+    localparam real SLOPE_NS = 1.0;
+
     // State
     real v_att, v_hold, v_out, v_tline;
-    real rail_last;
+    real seg_t0, seg_t1, seg_r0, seg_slope, t_rail;
+    real att_slope;
     real t_last;
     real buf_noise;
     logic closed;
@@ -160,29 +164,43 @@ module ls_model (
         $display("ls_model: %0d parameters from %s", count, path);
     endtask
 
+    // The rail as the model sees it: a straight line from where it was towards each new value,
+    // over the time since the value before (at most SLOPE_NS), then flat
+    function automatic real rail_at(input real t);
+        return seg_r0 + seg_slope * ((t < seg_t1 ? t : seg_t1) - seg_t0);
+    endfunction
+
+    // att over d ns of a rail that starts at r_a and moves s V/ns: the attenuator passes kc of a
+    // rail change at once and settles to k_att of it with tau
+    task automatic settle_att(input real d, input real r_a, input real s);
+        real kc, tau, w, r_b;
+        kc = closed ? kc_track : kc_hold;
+        tau = closed ? tau_track_ns : tau_att_ns;
+        r_b = r_a + s * d;
+        w = v_att - kc * r_a;
+        w = (k_att - kc) * (r_b - s * tau) + (w - (k_att - kc) * (r_a - s * tau)) * $exp(-d / tau);
+        v_att = kc * r_b + w;
+        att_slope = kc * s + ((k_att - kc) * r_b - w) / tau;
+    endtask
+
     // Bring every node up to now
     task automatic advance();
-        real span, dt, target, slope, e, sr, t_slew, tau_tl, att_before;
+        real span, dt, t_bend, target, e, sr, t_slew, tau_tl, att_before;
         span = $realtime - t_last;
-        t_last = $realtime;
         dt = span;
         att_before = v_att;
 
-        // att settles towards k_att rail, with the switch (and hold) or alone
-        target = k_att * rail_last;
-        if (dt > 0.0)
-            v_att = target + (v_att - target) * $exp(-dt / (closed ? tau_track_ns : tau_att_ns));
-
-        // a rail step reaches att at once through the attenuator's capacitors
-        if (rail != rail_last) begin
-            v_att = v_att + (closed ? kc_track : kc_hold) * (rail - rail_last);
-            rail_last = rail;
+        // att along the rail's line, then along its flat
+        if (span > 0.0) begin
+            t_bend = (seg_t1 > t_last) ? ((seg_t1 < $realtime) ? seg_t1 : $realtime) : t_last;
+            if (t_bend > t_last) settle_att(t_bend - t_last, rail_at(t_last), seg_slope);
+            if ($realtime > t_bend) settle_att($realtime - t_bend, rail_at(t_bend), 0.0);
         end
+        t_last = $realtime;
 
         if (closed) begin
             // track: hold lags att by Ron CH
-            slope = (k_att * rail - v_att) / tau_track_ns;
-            v_hold = v_att - 1e-3 * ron_ohm(v_att) * c_hold_pf * slope;
+            v_hold = v_att - 1e-3 * ron_ohm(v_att) * c_hold_pf * att_slope;
         end else begin
             // hold: att reaches hold through the open switch, and hold droops by its leakage
             v_hold = v_hold + ft_ratio * (v_att - att_before)
@@ -249,7 +267,12 @@ module ls_model (
         real noise_arg;
         if ($value$plusargs("model_params=%s", path)) load_params(path);
         if ($value$plusargs("model_noise=%f", noise_arg)) noise = noise_arg;
-        rail_last = rail;
+        seg_t0 = 0.0;
+        seg_t1 = 0.0;
+        seg_r0 = rail;
+        seg_slope = 0.0;
+        t_rail = 0.0;
+        att_slope = 0.0;
         v_att = k_att * rail;
         v_hold = v_att;
         v_tline = tline_park_v;
@@ -270,7 +293,19 @@ module ls_model (
         advance();
     end
 
-    always @(rail) advance();
+    // A new rail value starts a new line
+    always @(rail) begin
+        real length;
+        advance();
+        length = $realtime - t_rail;
+        if (length > SLOPE_NS) length = SLOPE_NS;
+        if (length < 0.001) length = 0.001;
+        seg_r0 = rail_at($realtime);
+        seg_t0 = $realtime;
+        seg_t1 = $realtime + length;
+        seg_slope = (rail - seg_r0) / length;
+        t_rail = $realtime;
+    end
     always @(test_sw) advance();
 
     // Track: the switch closes after the clock path's delay

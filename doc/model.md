@@ -28,11 +28,13 @@ values fitted at tt that are written in it. `+model_noise=0` turns the noise off
 ## Equations
 
 The model keeps four states (att, hold, out and tline) and brings them up to date at every input
-event and every 0.5 ns (tick_ns).
+event and every 0.5 ns (tick_ns). It takes the rail as straight lines between the values it is
+given: each new value is reached over the time since the one before (at most 1 ns), so a rail that
+a testbench steps every 0.1 to 0.25 ns reads as the smooth signal it stands for, delayed by one step.
 
-- Track. att settles towards k_att times the rail with tau_track_ns. A rail step reaches att at once
-  through the attenuator's capacitors (kc_track of the step). hold lags att by Ron CH times the slope
-  of att, with Ron = ron0 + ron1 x + ron2 x^2 and x the input less 0.4 V.
+- Track. att settles towards k_att times the rail with tau_track_ns, and kc_track of any change of
+  the rail reaches it at once through the attenuator's capacitors. hold lags att by Ron CH times
+  the slope of att, with Ron = ron0 + ron1 x + ron2 x^2 and x the input less 0.4 V.
 - Track start. The switch closes t_on_ns after the control rises, and att and hold share charge
   (share_att is the att side's part) before they settle together.
 - Sampling. phi_m falls t_hold_ns after the control falls ("hold begins"). The switch opens
@@ -40,7 +42,7 @@ event and every 0.5 ns (tick_ns).
   residue ped0 + ped1 x + ped2 x^2 (the pedestal as a function of the input), kick times the buffer's
   lag at that instant (the buffer's input pair returns charge to hold as it settles), and, with noise
   on, a draw of sigma_ktc_uv.
-- Hold. att settles alone with tau_att_ns (kc_hold of a rail step at once), hold follows att's
+- Hold. att settles alone with tau_att_ns (kc_hold of a rail change at once), hold follows att's
   changes by ft_ratio through the open switch, and hold droops by leak0 + leak1 (att - hold) on
   c_hold_pf.
 - Buffer. out follows buf_gain (hold - 0.4) + 0.4 + buf_off_mv as a first-order lag of buf_tau_ns,
@@ -78,6 +80,12 @@ fit. Any failed simulation, fit or measurement stops the bench with exit code 1.
 | benches/model_buffer.sp | ls_ota with ls_bias, the ADC's 2 pF and the test gate off into 50 pF | buf_off_mv, buf_gain, buf_tau_ns, buf_sr_rise, buf_sr_fall, t_wake_ns, rtg0 to rtg2 |
 | benches/model_switch.sp | ls_atten, ls_switch, ls_holdcap, ls_clkgen, ls_clkdrv and the buffer on hold | k_att, r_in_ohm, t_on_ns, t_hold_ns, residue, ft_ratio, toff0, toff1, kick, tau_track_ns, share_att, tau_att_ns, kc_hold, kc_track |
 
+The turn-off instant and the kick come from rail ramps at 3 mV/ns through 0.25, 0.4 and 0.55 V,
+one up and one down at each level. The held value just after the dummy's edge gives the switch's
+own delay, and the held value at the ADC instant gives that delay with the buffer's kick added. The
+kick is their mean difference. The delay's change with the input is taken at the ADC instant,
+because that is what the ADC sees.
+
 The bench prints every parameter (fit_NAME), each hold's pedestal from the chain and the model
 (ped_chain_mv, ped_model_mv, ped_gap_mv), and these figures:
 
@@ -89,10 +97,62 @@ The bench prints every parameter (fit_NAME), each hold's pedestal from the chain
 | thd_model_db | harmonics 2 to 9 of the same record without noise | none |
 | snr_ktc_calc_db | the SNR that the kT/C estimate alone allows, computed, not simulated | none |
 
-The bench takes about 100 s at tt on one core, of which the chain's pedestal sweep is about 35 s.
+The bench takes about 80 s at tt on one core, of which the chain's pedestal sweep is about 35 s.
+
+## Results at tt
+
+These figures come from `make model` on 2026-12-25: the model against the chain on transistors,
+with ls_switch, ls_holdcap and ls_clkdrv extracted from their layouts (capacitance only) and the
+other blocks schematic. The pedestal is the held output at the ADC instant less att 1 ns before
+hold begins, at the first hold of each rail level of the sweep.
+
+| switch input | chain (transistors) | model | gap |
+|---|---|---|---|
+| 0.20 V | -0.785 mV | -0.786 mV | -0.001 mV |
+| 0.25 V | -0.702 mV | -0.703 mV | -0.001 mV |
+| 0.30 V | -0.629 mV | -0.626 mV | +0.003 mV |
+| 0.35 V | -0.552 mV | -0.554 mV | -0.002 mV |
+| 0.40 V | -0.486 mV | -0.488 mV | -0.001 mV |
+| 0.45 V | -0.444 mV | -0.426 mV | +0.018 mV |
+| 0.50 V | -0.375 mV | -0.371 mV | +0.004 mV |
+| 0.55 V | -0.328 mV | -0.320 mV | +0.008 mV |
+| 0.60 V | -0.272 mV | -0.275 mV | -0.003 mV |
+
+| figure | value |
+|---|---|
+| ped_err_mv, over all 18 holds | 0.018 mV |
+| sndr_db, front end, noise estimated from .noise | 55.4 dB |
+| sndr_adc10_db, with an ideal 10-bit quantiser | 54.7 dB |
+| thd_model_db, without noise | -78.7 dB |
+| snr_ktc_calc_db, kT/C alone, computed | 69.8 dB |
+
+sndr_db misses the specification's stretch figure of 60 dB. The buffer's output noise estimate,
+243 uV rms (mostly between 30 and 400 MHz, where the closed loop peaks), outweighs the 46 uV of
+kT/C on hold. The SNDR is for an ADC that samples out with no band limit of its own.
+
+| parameter | at tt | parameter | at tt |
+|---|---|---|---|
+| k_att | 0.500001 | buf_off_mv | -0.117 mV |
+| r_in_ohm | 2932 Ohm | buf_gain | 0.999992 |
+| tau_track_ns | 3.95 ns | buf_tau_ns | 3.31 ns |
+| tau_att_ns | 2.26 ns | buf_sr_rise, buf_sr_fall | 0.051, 0.081 V/ns |
+| kc_hold, kc_track | 0.456, 0.184 | t_wake_ns | 78.9 ns |
+| share_att | 0.404 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
+| c_hold_pf | 2.99 pF | leak0, leak1 | -6.73 pA, 8.19 pA/V |
+| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 45.8 uV |
+| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 243 uV |
+| toff0, toff1 | 84.8 ps, 55.0 ps/V | ft_ratio | 0.00398 |
+| ped0, ped1, ped2 | -0.362 mV, 1.29 mV/V, -1.11 mV/V2 | kick | 0.118 |
 
 ## Long records
 
 `make model-records` runs the model bench at the five locked corners and then, with the parameters
 fitted at tt, a rail ramp over the whole range (4,096 samples) and spectra of 8,192 samples. Its
 results, failures too, are written to doc/model-records.md.
+
+## Planted fault
+
+tests/faults/hold_cap_doubled.patch repeats the hold capacitor's instance line in ls_core, a slip at
+the level above the fitted blocks. The block decks each place one ls_holdcap and do not see it. The
+chain's pedestal moves by up to -1.16 mV, and ped_err_mv reads 1.163 mV in a run of signoff's faults check on
+2026-12-25, so model_agree fails. A slip inside a fitted block would move the model with the chain.
