@@ -237,3 +237,53 @@ def test_model_refuses_bad_parameters(tmp_path):
         run_model(tmp_path, dict(IDEAL, tau_track_ns=-1.0), [(0, 0.8)])
     with pytest.raises(subprocess.CalledProcessError):
         run_model(tmp_path, dict(IDEAL, k_att=""), [(0, 0.8)])
+
+
+TEST_MODE_BENCH = """
+`timescale 1ns/1ps
+module test_mode;
+    real rail = 0.8;
+    logic clk = 1'b0, pd = 1'b0, seq_en = 1'b0, seq_track = 1'b0, test_sw = 1'b0;
+    real out, tline, held;
+    ls_model dut (.rail(rail), .clk(clk), .pd(pd), .seq_en(seq_en), .seq_track(seq_track),
+                  .test_sw(test_sw), .out(out), .tline(tline));
+    always #50 clk = ~clk;
+    initial begin
+        #1000 seq_en = 1'b1; seq_track = 1'b1;
+        #100 seq_track = 1'b0;
+        #10 rail = 1.2;
+        #100 held = out;
+        $display("held %.6f", held);
+        test_sw = 1'b1;
+        #1600 $display("tline_on %.6f out %.6f", tline, out);
+        test_sw = 1'b0; seq_en = 1'b0;
+        #500 $display("tline_off %.6f out %.6f", tline, out);
+        pd = 1'b1;
+        #300 $display("pd_out %.6f", out);
+        pd = 1'b0;
+        #1000 $display("woken_out %.6f", out);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_model_test_mode(tmp_path):
+    (tmp_path / "test_mode.sv").write_text(TEST_MODE_BENCH)
+    (tmp_path / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in IDEAL.items()))
+    subprocess.run(["iverilog", "-g2012", "-o", "tm.vvp", "test_mode.sv",
+                    os.path.join(ROOT, "model", "ls_model.sv")], cwd=tmp_path, check=True)
+    proc = subprocess.run(["vvp", "-n", "tm.vvp", "+model_params=params.txt"], cwd=tmp_path,
+                          check=True, capture_output=True, text=True)
+    lines = {line.split()[0]: [float(x) for x in line.split()[1::2]]
+             for line in proc.stdout.splitlines() if line and line.split()[0] in
+             ("held", "tline_on", "tline_off", "pd_out", "woken_out")}
+    # the sample taken when seq_track fell holds while the rail moves to 1.2 V (0.4 V + 1 mV)
+    assert lines["held"][0] == pytest.approx(0.401, abs=2e-5)
+    # tline reaches out through the test gate, then stays when the gate opens while out moves on
+    assert lines["tline_on"][0] == pytest.approx(lines["tline_on"][1], abs=1e-4)
+    assert lines["tline_off"][0] == pytest.approx(0.401, abs=1e-4)
+    assert lines["tline_off"][1] == pytest.approx(0.601, abs=1e-4)
+    # power-down turns the buffer off; it wakes and tracks again after release
+    assert lines["pd_out"][0] == 0.0
+    assert lines["woken_out"][0] == pytest.approx(0.601, abs=1e-4)
