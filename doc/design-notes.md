@@ -281,3 +281,136 @@ Fix: the script starts from `cellname create` and saves every cell by name with 
 Cause: an analog configuration needs two extremes of different process, and both slow corners
 are ss.
 Fix: fs_cold is added, where slow pfets raise the last nfet's gate (27.5 V/ns, extracted).
+
+## ls_atten: power-down, time constant and residue
+
+The figures in this section are from development runs of `signoff sim signoff/letsample.toml
+BENCH --corner C`, with ls_switch, ls_holdcap and ls_clkdrv extracted, unless a note says
+otherwise. "Run 7" figures are from the run named in README.md.
+
+**The rail pin drew 449 uA in power-down at ff_hot, 105 C.** (review C4; pd_current counted vdd
+alone)
+Cause: R2 went straight to vss, so the divider stayed on whatever pd did.
+Fix: R2's two strings end on a node foot, which MPD (nfet_01v8, 40 x 10/0.15 um) closes to vss
+while pd is low. Its gate is pd inverted inside the cell, by devices of L = 0.25 because a 0.15 um
+pfet leaks about 100 nA/um at ff_hot. The on-resistance (2.2 Ohm at tt, 3.1 Ohm at ss_hot) is part
+of R2 and lifts att by up to 0.58 mV at 1.2 V (function at ff_hot, the worst corner), within the
+1 mV that the attenuator's budget allows. The rail now draws 1.6 to 3.2 nA in power-down at 105 C,
+and pd_current counts vdd and the rail pin together on ls_top.
+
+**The attenuator's time constant was 5.35 ns at ss_hot, and the residue -1.63 mV at 0.2 V in at
+ff_hot.** (blk_switch; targets 5 ns and +-1.5 mV)
+Cause: R1 = R2 = 1.47 kOhm with C1 = C2 = 1.42 pF. The hold side, with the buffer's input and the
+extracted switch's junctions, is slightly larger than the att side, so the hold side takes more
+than half of the channel charge. More att capacitance recentres the residue but lengthens tau, and
+a smaller R shortens tau but raises the rail current (449 uA at ff_hot, target 0.5 mA). Every
++0.1 mV of residue at ff_hot costs about 32 fF on att, or 0.55 % of tau.
+Three attempts, each with blk_switch at ss_hot (tau) and ff_hot (residue and rail current):
+1. Segments of 22.53 um (R 8 % lower): tau 4.87 ns, rail 487 uA, residue unchanged (-1.64 mV).
+2. Attempt 1 with C1 = C2 3.5 % larger (units of 12.11 um): tau 4.97 ns, residue -1.36 mV, with
+   the hold side 10 % larger -1.76 mV.
+3. Segments of 22.27 um (R 9 % lower) and C1 = C2 6.2 % larger (units of 12.27 um): tau 4.98 ns,
+   rail 493 uA, residue -1.16 mV, with the hold side 10 % larger -1.57 mV. This is kept.
+With the hold side 10 % larger the residue still misses by 0.07 mV on the extracted switch. On the
+schematic switch, with the drawn junction areas, the same case reads -1.29 mV (blk_switch
+--schematic at ff_hot), and the residue -0.89 mV. The difference is the junction that Magic's
+extraction adds to the dummy fingers (about 85 fF on hold; signoff/pending, pex_shorted_dummy).
+
+## ls_ota: slew rate
+
+**The buffer slewed at 32.4 V/us rising at fs_cold and ss_cold, against the 40 V/us target.**
+(blk_ota sr_vus, development runs at the five corners)
+Cause: the slew rate is the tail current over Cc (2.5 pF), and the second stage must carry the
+tail current times (1 + CL/Cc) while out slews, with CL about 3 pF.
+Two attempts:
+1. The tail alone, 44 to 60 units (M3/M4 widened to keep M5's current density, RS3/RS4 shortened
+   to keep I3 RS3): 38.1 V/us at ss_cold. M6 (120 units) then ran short of current, so M5 nearly cut
+   off during the slew, and the mirror gate x lagged the tail through RL with only 0.1 pF of CB.
+2. The tail of 60 units (196 uA at tt), M6 of 128 units (450 uA), CB 0.4 pF, RZ 1.03 kOhm, and RS3/RS4
+   of L = 22.2 so that y stays within 4.5 mV of o1: at least 41.3 V/us at every corner. This is kept.
+   The phase margin at ff_hot falls from 65.8 to 60.5 deg and the buffer draws 1.29 mW at tt (budget
+   1.3 mW). The offset sigma fell from 0.78 to 0.76 mV because the mirror is larger, and the pair
+   margin at the fs_hot crossing rose from 13.4 to 16.1 mV.
+A Cc of 2.0 pF raised the slew rate but left 52.9 deg at ff, 1.62 V, whatever RZ (L 4.5 to 12 um).
+RS3/RS4 scaled by the current ratio left y high, because res_high_po's contact heads do not scale
+with L.
+
+## ls_clkgen: power-down reading
+
+**blk_clk read -1.41 nA from vdd in power-down at tt, a current into the supply.**
+Cause: the reading averaged vdd's current over ten clock periods at a 0.2 ns step, which samples
+the edge spikes too coarsely. The clock pin then seemed to supply 2.2 nA. With a 10 ps step the
+same average reads +0.71 nA, and the clock pin 0.10 nA.
+Fix: blk_clk reads the current between edges, with clk high (720 to 755 ns) and low (770 to
+805 ns), and averages the two: +0.62 nA at tt.
+
+## ls_seq and its flow
+
+**The flow added 51 hold buffers (256 cells).** (make flow)
+Cause: a single 0.5 ns clock uncertainty applied to hold checks too.
+Fix: 0.5 ns for setup and 0.05 ns for hold: 16 repair buffers, 205 cells with taps.
+
+**The flow's final report stopped with STA-0562.**
+Cause: report_worst_slack in this OpenROAD has no -corner option.
+Fix: a final-report hook written by flow/run_flow.sh takes each corner's setup and hold slack from
+find_timing_paths -corner into 6_corner_slack.rpt.
+
+**The outputs stayed unknown through pd in the first reset test.** (seq_reset)
+Cause: pd given its value in its declaration makes no event at time 0, so the asynchronous resets
+never ran in Icarus.
+Fix: the testbenches start pd unknown and drive it to 1. The hardware is not affected. A testbench
+that starts pd at 1 with no edge sees ls_seq stay in IDLE for the same reason.
+
+**The testbench could not force the state register.** (seq_bench)
+Cause: Icarus refuses to force an enum from an integer.
+Fix: each code, the three illegal ones included, is written with $deposit.
+
+## The real-number model
+
+**The parameter file loaded wrong values without stopping.** (model)
+Cause: in Icarus a case on a string variable against string literals compares with a width
+mismatch and takes the wrong branch.
+Fix: an if/else chain with ==, and an unknown name stops the run.
+
+**The model's buffer never woke after pd.**
+Cause: the fitted wake delay (78.922266 ns) is rounded by the 1 ps timescale, so the check
+elapsed >= t_wake failed.
+Fix: the comparison has a 2 ps tolerance.
+
+**The model's pedestal was 0.08 mV low at 0.2 V.**
+Cause: the buffer's kick on hold was taken from its lag after the residue had been added.
+Fix: the lag is taken before the residue, and without the buffer's noise.
+
+**The held value depended on the rail's slope, like a 0.44 ns sampling delay.**
+Cause: mostly the buffer's input pair returning charge to hold as the buffer settles (12 % of its
+lag), plus 0.4 % feedthrough from att to hold through the open switch.
+Fix: both are fitted from rail ramps in the switch deck and modelled (kick, ft_ratio).
+
+**The model's THD depended on the testbench's rail step (-70 dB at 0.2 ns, -64 dB at 0.1 ns, at
+ss_cold).**
+Cause: the attenuator's instant share of each rail step made a sawtooth, sampled at a point that
+moved with the input.
+Fix: the model takes the rail as straight lines between its values. THD is then -72.2 to -72.6 dB
+at ss_cold for any step, against -72.1 dB on transistors.
+
+**The model overstated the distortion.**
+Cause: the turn-off instant's change with the input was fitted just after the dummy's edge
+(-157 ps/V at ss_cold), while at the ADC instant it is -52 ps/V.
+Fix: the slope is fitted at the ADC instant, and the kick is the mean difference of the two.
+
+## ls_top
+
+**ls_top took 7 min 46 s a microsecond.** (a 1 us development deck at tt, synthesised netlist)
+Cause: about 1,600 BSIM4 devices of the standard cells evaluated at every iteration, with the step
+capped at 0.1 ns.
+Fix: KLU and a 1 ns step limit in the ls_top benches only: 2 min 41 s a microsecond, with out the
+same to 0.01 mV.
+
+**The routed netlist failed to convert to SPICE.** (make seq-spice)
+Cause: 6_final.v leaves unconnected outputs off the instance (clkload0's Y), so the instance alone
+can't tell an output from a missing input.
+Fix: netlist/gen_ls_seq.py takes pin directions from the kit's Liberty.
+
+**testmode's hold error read 0.06 to 0.08 mV before out had settled.**
+Cause: the rail moved 30 ns into the hold, and out at the ADC instant still moved with it.
+Fix: the rail moves 5 ns into the hold, as in the function bench: 0.01 mV.

@@ -1,0 +1,148 @@
+# letsample datasheet
+
+letsample is the sampling front end of an on-die supply-noise monitor, built on SKY130 1.8 V
+devices. It halves the monitored core rail (0.4 to 1.2 V) with a compensated resistive attenuator,
+samples it at 10 MS/s with an NMOS switch whose channel charge a half-width NMOS dummy cancels, holds
+it on 2 pF of MIM and drives the held voltage into the 2 pF input of a 10-bit ADC through a
+two-stage Miller buffer. It sleeps in power-down between capture windows. A test sequencer lets a
+production tester sample a level, hold it for a programmed number of clocks and read the held
+voltage on an analog test line, so that the hold droop can be read directly.
+
+```
+            ls_atten            ls_switch               ls_holdcap      ls_ota (unity gain)
+ rail --+--R1--+-- att ------ main (phi_m) ------+-- hold --+--------(+)\
+        +--C1--+                                 |         = 2 pF       >--+-- out --> ADC, 2 pF
+        C0     R2 || C2        dummy, half width,|         vss    +--(-)/   |
+        vss    pd switch       S = D = hold (phi_d)               +---------+
+                                                                            +-- ls_testgate -- tline
+ clk ------+                                                                |   (test_sw)
+ test -----+-- ls_seq: seq_en, seq_track, test_sw, tdone                    |
+ hcnt[7:0]-+        |                                                       |
+ pd ----------------+-- ls_clkgen -- ls_clkdrv -- phi_m, phi_d    ls_bias -- pbias -- ls_ota
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | the only supply; the rail is a signal, not a supply |
+| rail | analog input | 0.4 to 1.2 V | the monitored core rail |
+| clk | input | 10 MHz, 50 % duty | sampling clock: high tracks, the falling edge starts the hold |
+| pd | input | 1 = power-down | overrides everything, holds the switch open and resets the sequencer |
+| test | input | 1 = test sequence | starts a test sequence, and ends it when brought low |
+| hcnt[7:0] | input | 8 to 255 | hold count of a test sequence, in clocks; a count below 8 acts as 8 |
+| out | analog output | 0.2 to 0.6 V | held voltage, for a 2 pF ADC input |
+| tline | analog output | 0.2 to 0.6 V | buffer output through the test gate, for a tester; high impedance when off |
+| tdone | output | CMOS | test done: tline may be read a stated delay after it rises |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.62 | 1.8 | 1.98 | V |
+| Junction temperature | -20 | 27 | 105 | C |
+| Rail input | 0.4 | | 1.2 | V |
+| Clock frequency | | 10 | 10 | MHz |
+| Load on out (the ADC input) | | 2 | | pF |
+| Load on tline (the tester) | | 50 | | pF |
+| Source impedance of the rail | | 50 | | Ohm |
+
+ELECTRICAL
+
+## Timing of one period
+
+The clock sets the sampling. While clk is high the switch tracks the attenuated rail, and the falling
+edge of clk starts the hold: the main switch's gate (phi_m) falls through vdd/2 about 1.3 ns after
+clk's falling edge, and this instant is called "hold begins". The dummy's gate rises 0.3 to 2 ns
+later. Your ADC must sample out 40 ns after hold begins (the ADC instant), which leaves it about
+8 ns before the next track starts at a 10 MHz, 50 % clock.
+
+| Event | Time | Note |
+|---|---|---|
+| clk rises | 0 | track starts, the switch closes about 1.8 ns later |
+| clk falls | 50 ns | the sampling edge |
+| hold begins (phi_m at vdd/2) | about 51.3 ns | the sample is taken |
+| ADC instant | hold begins + 40 ns | out is within 0.2 mV of its final value |
+| next clk rise | 100 ns | out starts to track again |
+
+A clock edge of any speed gives one clean sample a period, because ls_clkgen has a Schmitt input.
+
+## Power-down
+
+While pd is high the switch stays open, the bias, buffer and attenuator are off, the sequencer is
+reset and its clock is gated, and out and tline are not driven. The rail pin then draws only
+leakage. After pd falls, the first valid held sample comes within 500 ns (the wake row, judged at
+the worst of five clock phases), so you should discard the samples of the first 500 ns.
+
+TIMINGROWS
+
+## Test mode
+
+The test mode lets a production tester read the hold droop without an ADC. You drive the rail to a
+known level, set hcnt[7:0] to the hold count in clocks, and raise test. The sequencer then samples
+the level once, holds it for the programmed count, closes the test gate onto tline and raises tdone.
+The test gate connects the buffer's output, never the hold node, so the hold node sees no tester
+load.
+
+| State | Length | Outputs | What happens |
+|---|---|---|---|
+| IDLE | at least 6 clocks after pd falls | all low | normal sampling from clk |
+| TRACK | 1 clock | seq_en, seq_track | the switch tracks the rail; max(hcnt, 8) is latched |
+| HOLD | max(hcnt, 8) clocks | seq_en | the switch is open and out holds the sample |
+| SETTLE | 16 clocks | seq_en, test_sw | tline settles to out through the test gate |
+| READ | until test falls | seq_en, test_sw, tdone | you read tline |
+
+The sequencer synchronises test with two flip-flops, so TRACK begins on the third clock edge after
+test rises (later if pd fell less than 6 clocks before). Keep hcnt steady from before test rises
+until tdone, because it is latched on the edge that starts TRACK. Bring test low to end a sequence.
+The test gate opens and tdone falls at once, even with the clock stopped, and the sequencer returns
+to IDLE on the next clock. A low pulse on test shorter than a clock also ends the sequence, so tdone
+never rises again for the old sample.
+
+To read the droop rate, run two sequences with two hold counts, for example hcnt = 8 and hcnt = 40,
+and read tline 200 ns after tdone rises each time. The droop rate is the difference of the two
+readings over the difference of the hold times, (40 - 8) x 100 ns. Before the reading the line has
+had 1.8 us to settle from wherever your tester parked it (0 V or vdd), which is twice what 50 pF
+behind the test gate needs. Read the droop at 105 C, where the two readings differ by more than a
+millivolt. At 27 C they differ by only a few microvolts.
+
+TESTROWS
+
+Note that samples that your ADC takes while test_sw is high are not valid. With the test gate on,
+the buffer drives the tester's 50 pF as well as the ADC's 2 pF, and a 10 mV step still has 0.13 to
+0.23 mV to go 40 ns later. During a whole test sequence (seq_en high) out holds the test sample
+instead of following clk, so you should ignore the ADC's output from test rising until test has
+been low for one clock.
+
+## Real-number model
+
+model/ls_model.sv is a SystemVerilog model of the analog chain with real-valued ports (rail, out and
+tline in volts). Use it in your system simulation and in long records. Its parameters are fitted
+from block simulations at the corner that you choose (`make model`), and its pedestal curve is held
+against the transistors' at the typical corner. The user guide is doc/model.md, and the records too
+long for CI are in doc/model-records.md.
+
+MODELROWS
+
+## Curves
+
+CURVEINTRO
+
+| | |
+|---|---|
+| ![pedestal against input](figures/pedestal_vs_input.png) | ![THD spectrum](figures/thd_spectrum.png) |
+| Pedestal against the switch input at the five corners | Spectrum of 64 held samples at tt |
+| ![settling](figures/settling.png) | ![wake](figures/wake.png) |
+| Settling after a full-scale step at the start of track | Held samples after pd falls, five clock phases |
+| ![loop gain](figures/loop_gain.png) | |
+| The buffer's loop gain at tt, out at 0.2 and 0.6 V, test gate off and on | |
+
+## Layout
+
+The switch core, the hold capacitor and the clock drivers are drawn by Magic Tcl scripts in
+layout/ (`make layout`), and their pictures are rendered from the built GDS by `make figures`.
+
+| ls_switch | ls_holdcap | ls_clkdrv |
+|---|---|---|
+| ![ls_switch](figures/ls_switch_layout.png) | ![ls_holdcap](figures/ls_holdcap_layout.png) | ![ls_clkdrv](figures/ls_clkdrv_layout.png) |
+| 18 fingers of 10/0.15 um, main and dummy in common centroid, 497 um2 | 8 MIM units and a ring of 16 dummies, 4923 um2 | two matched driver chains, 414 um2 |
