@@ -411,11 +411,12 @@ C {devices/lab_pin.sym} 3180 -400 0 0 {name=l102 lab=pbias}
 C {devices/lab_pin.sym} 3220 -370 0 1 {name=l103 lab=nb}
 C {devices/lab_pin.sym} 3220 -400 0 1 {name=l104 lab=vdd}
 T {MPL: local bias diode, 18 units at the unit's density,
-so pl = pbias. Its 60 uA give pl about 2 kOhm: the kick
-that out's step puts on pl through Cgd(M6, MT) dies in
-a few ns. pbias alone, behind ls_bias's diode and
-3 pF of gates, would take 20 ns and move the floating
-hold node after the edge.} 3620 -560 0 0 0.2 0.2 {}
+so pl = pbias. Its 60 uA give pl about 2 kOhm: with CPL
+the kick that out's step puts on pl through Cgd(M6, MT)
+dies in about 10 ns. pbias alone, behind ls_bias's diode
+and 3 pF of gates, would take 20 ns and move the floating
+hold node after the edge. Halving it to 9 units
+raised settle to 0.09 mV at ss_hot.} 3620 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -400 0 0 {name=MPL
 W=45
 L=0.5
@@ -495,3 +496,11 @@ C {devices/lab_pin.sym} 4220 370 0 1 {name=l117 lab=nb}
 C {devices/lab_pin.sym} 4180 400 0 0 {name=l118 lab=pd}
 C {devices/lab_pin.sym} 4220 430 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 4220 400 0 1 {name=l120 lab=vss}
+T {CPL: MIM 44.5 x 44.5 (4 pF), pl to vdd, bottom plate on vdd.
+The bias chain's noise on pl reached out through M6 and MT above
+the loop's crossover (190 uV rms of 271 at tt): CPL filters it
+above about 20 MHz, 201 uV rms at tt. At wake MNB2's 60 uA must
+pull pl 1.1 V down from vdd: 392 ns at ss_cold, 272 ns without CPL.} 4120 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -400 0 0 {name=CPL model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 -430 0 1 {name=l121 lab=pl}
+C {devices/lab_pin.sym} 4200 -370 0 1 {name=l122 lab=vdd}
