@@ -3,10 +3,12 @@
 #   make layout    Magic Tcl scripts of the drawn cells -> build/layout/CELL.gds
 #   make sim       the main job: every bench at tt, then the results table
 #   make figures   pictures of the drawn cells -> doc/figures/CELL_layout.png
+#   make plots     the datasheet's curves from a signoff run (RUN=name) -> doc/figures/*.png
 #   make crossings each block's shortest bench at the corner crossings -> doc/crossings.md
 #   make seq-spice the routed sequencer's gate netlist -> netlist/ls_seq.spice
 #   make testmode-255  the test sequence with hcnt 255 on ls_top -> doc/testmode-255.md
-#   make test      pytest, then `signoff run` on each configuration, then signoff/pending
+#   make test      the sequencer routed again, pytest, `signoff run` on each configuration,
+#                  then signoff/pending
 #   make clean
 
 SHELL := /bin/bash
@@ -23,7 +25,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES = $(shell python3 -c 'import tomllib; \
   print(" ".join(b["name"] for b in tomllib.load(open("signoff/letsample.toml", "rb"))["bench"]))')
 
-.PHONY: all netlist layout figures sim crossings test pytest signoff pending clean
+.PHONY: all netlist layout figures plots sim crossings test pytest signoff pending clean
 .NOTPARALLEL:
 
 all: netlist layout
@@ -57,6 +59,12 @@ figures: layout
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	  -rd png=doc/figures/$${c}_layout.png || exit 1; done
 
+# The datasheet's curves, from the waveforms that a signoff run of signoff/letsample.toml left.
+RUN_SPEC ?= build/signoff/letsample/spec
+plots:
+	@test -n "$(RUN)" || { echo "plots: name the run, as in make plots RUN='run 7'"; exit 1; }
+	python3 -m letsample.plots $(RUN_SPEC) --run "$(RUN)" --out doc/figures --table
+
 # The main job: every bench at the typical corner, then the table of results.
 sim: netlist layout
 	signoff sim signoff/letsample.toml $(BENCHES) --corner tt --out build/signoff/sim
@@ -67,7 +75,7 @@ crossings: netlist layout
 	python3 -m letsample.crossings
 
 # The tests: pytest, then the whole sign-off of each configuration, then the open items.
-test: netlist layout
+test: netlist layout seq-rebuilt
 	$(MAKE) pytest
 	$(MAKE) signoff
 	$(MAKE) pending
@@ -83,11 +91,16 @@ pending:
 	@cat signoff/pending
 
 # ls_seq as the kit's standard cells, from the gate netlist that `make flow` routes
-.PHONY: seq-spice testmode-255
+.PHONY: seq-spice seq-rebuilt testmode-255
 SEQ_GATES ?= build/flow/results/sky130hd/ls_seq/base/6_final.v
 
 seq-spice:
 	python3 netlist/gen_ls_seq.py $(SEQ_GATES)
+
+# The committed netlist/ls_seq.spice again, from a fresh flow run, for signoff's rebuilt check
+seq-rebuilt: flow
+	@mkdir -p build/seq
+	python3 netlist/gen_ls_seq.py $(SEQ_GATES) -o build/seq/ls_seq.spice
 
 # Outside CI, about 40 minutes on one thread: the test mode with hcnt 255 on ls_top, recorded
 testmode-255: netlist layout
