@@ -335,6 +335,32 @@ A Cc of 2.0 pF raised the slew rate but left 52.9 deg at ff, 1.62 V, whatever RZ
 RS3/RS4 scaled by the current ratio left y high, because res_high_po's contact heads do not scale
 with L.
 
+## ls_ota: output noise
+
+**The model's SNDR was 54.6 dB at tt against the stretch row's 60 dB.** (model; the buffer's output
+noise from .noise of ls_ota in unity gain on the ADC's 2 pF, 10 kHz to 100 GHz, was 271 uV rms at
+tt and 367 uV at ff_hot, against 46 uV of kT/C on hold)
+Cause: about 80 % of the noise power lies between 120 and 250 MHz. The loop crosses over near
+75 MHz, but RZ's zero cancels the output pole, so the loop reaches -180 deg near 200 MHz with only
+about 7 dB of gain margin, and every source inside it is boosted about twice there. The bias chain
+that sets pl (MB1, MNB1, MNB2, MPL and ls_bias's MN2) gave about 190 uV of the 271 uV.
+Three attempts, each with its figures from `signoff sim` at the five corners (schematic ls_ota):
+1. CPL, 4 pF of MIM from pl to vdd, filters the bias line above about 20 MHz and divides the kick
+   that out's step puts on pl: 201 uV at tt, 270 uV at ff_hot, SNDR 57.0 dB. Every row still holds
+   (phase margin 60.8 deg at ff_hot, settle within 0.026 mV), but wake at ss_cold rises from 272 to
+   392 ns, because MNB2 must pull pl down 1.1 V through the extra 4 pF at pd release. This is kept.
+2. Attempt 1 with RZ 0.71 kOhm, which damps the peak above the crossover: 169 uV, but the rising
+   slew rate fell to 38.7 V/us at ss_cold. Over RZ's L of 4.5 to 6 um the slew rate rose from 38.7
+   to 41.0 V/us while the noise rose from 169 to 192 uV.
+3. Attempt 2 with the bias current moved from the local diode into the tail and M6 (MPL 9 units,
+   MB1 2, MT 66, M6 131, M5 15 fingers, RS3/RS4 L = 20.3, CPL 2 pF): 173.5 uV, SNDR 58.2 dB, 41.1 V/us,
+   60.4 deg, but wake 452 ns at ss_cold and settle 0.043 mV at ss_hot, so it was not kept. With
+   CPL at 4 pF settle reached 0.076 mV, because halving MPL doubles pl's recovery after the kick.
+An isolation resistor inside the loop lowered the noise (150 Ohm: 162 uV) only at the cost of the
+phase margin (54.8 deg). The next step is a resistor outside the loop, with the feedback taken
+before it, which needs another port on ls_ota; estimated 80 to 90 uV on the ADC's capacitor with
+1 kOhm. The stretch row stays unmet, in signoff/pending.
+
 ## ls_clkgen: power-down reading
 
 **blk_clk read -1.41 nA from vdd in power-down at tt, a current into the supply.**
