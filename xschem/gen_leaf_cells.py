@@ -28,9 +28,9 @@ CH_UNIT = 11.03      # um, square hold-cap unit, 250 fF
 CH_N = 8
 
 R_W = 5.73           # um, the kit's widest res_high_po
-# The segment is 22.27 um so that tau stays under 5 ns at ss_hot with C1 and C2 raised, while the
-# rail draws under 0.5 mA at ff_hot (about 493 uA).
-R_L = 22.27          # um, one segment
+# The segment is 22.08 um so that tau stays under 5 ns at ss_hot with C1 and C2 raised, while the
+# rail draws under 0.5 mA at ff_hot (about 497 uA).
+R_L = 22.08          # um, one segment
 R_S = 2              # segments in series in a string
 R_P = 2              # strings in parallel: a resistor is R_S * R_P = 4 segments
 # C1 and C2 are 6 % over the hold side's share, so that the switch's residue at ff_hot stays
@@ -163,7 +163,7 @@ def atten():
               "%.3f %%: the body (2.06 %% um / sqrt(W L) a segment) alone gives %.3f %%, and each segment's\n"
               "contact head (about %.0f Ohm, 6.3 %% um^0.5 / sqrt(W)) adds to it; hence few, long\n"
               "segments in parallel strings (four short ones in series would give 0.19 %%).\n"
-              "Rail current at 1.2 V: %.0f uA at nominal, 493 uA at ff_hot (res low), under 0.5 mA.\n"
+              "Rail current at 1.2 V: %.0f uA at nominal, 497 uA at ff_hot (res low), under 0.5 mA.\n"
               "C1 across R1 and C2 across R2, %d cap_mim_m3_1 units each, C1 = C2 = %.2f pF, so the\n"
               "divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it, and\n"
               "att never goes below 0. The main switch's channel charge divides evenly at turn-off when\n"
@@ -177,7 +177,7 @@ def atten():
               "only in part (residue near -2.8 mV at 0.2 V in), while a C1 = C2 sized for 50 Ohm would\n"
               "overshoot from a stiff rail (+3.5 mV). C0 and 50 Ohm make a 0.25 ns pole.\n"
               "Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = %.1f ns at nominal by hand,\n"
-              "without the buffer's input; blk_switch measures up to 4.98 ns at ss_hot (res and cap\n"
+              "without the buffer's input; blk_switch measures up to 4.97 ns at ss_hot (res and cap\n"
               "high), against the 5 ns target. R and C1 = C2 are set together: a smaller R would raise\n"
               "the rail current past 0.5 mA at ff_hot, and a larger C1 = C2 tau past 5 ns.\n"
               "All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its\n"

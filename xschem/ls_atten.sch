@@ -6,13 +6,13 @@ S {}
 E {}
 T {ls_atten: compensated divider, rail -> att = rail / 2.
 R1 (rail-att) and R2 (att-vss) are res_high_po of one geometry and orientation, 4 equal
-segments each (W = 5.73 um, L = 22.27 um, about 1336 Ohm a segment), 2 in series in each
-of 2 parallel strings: 1.34 kOhm a resistor at nominal. The segments are placed
-alternately R1, R2 (RA1 RB1 RA2 RB2 ...). W L = 510 um2 a resistor. The ratio sigma is
+segments each (W = 5.73 um, L = 22.08 um, about 1325 Ohm a segment), 2 in series in each
+of 2 parallel strings: 1.33 kOhm a resistor at nominal. The segments are placed
+alternately R1, R2 (RA1 RB1 RA2 RB2 ...). W L = 506 um2 a resistor. The ratio sigma is
 0.074 %: the body (2.06 % um / sqrt(W L) a segment) alone gives 0.062 %, and each segment's
 contact head (about 59 Ohm, 6.3 % um^0.5 / sqrt(W)) adds to it; hence few, long
 segments in parallel strings (four short ones in series would give 0.19 %).
-Rail current at 1.2 V: 449 uA at nominal, 493 uA at ff_hot (res low), under 0.5 mA.
+Rail current at 1.2 V: 453 uA at nominal, 497 uA at ff_hot (res low), under 0.5 mA.
 C1 across R1 and C2 across R2, 5 cap_mim_m3_1 units each, C1 = C2 = 1.54 pF, so the
 divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it, and
 att never goes below 0. The main switch's channel charge divides evenly at turn-off when
@@ -26,7 +26,7 @@ it C1 reaches ground only through the rail's source impedance, so behind 50 Ohm 
 only in part (residue near -2.8 mV at 0.2 V in), while a C1 = C2 sized for 50 Ohm would
 overshoot from a stiff rail (+3.5 mV). C0 and 50 Ohm make a 0.25 ns pole.
 Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = 3.6 ns at nominal by hand,
-without the buffer's input; blk_switch measures up to 4.98 ns at ss_hot (res and cap
+without the buffer's input; blk_switch measures up to 4.97 ns at ss_hot (res and cap
 high), against the 5 ns target. R and C1 = C2 are set together: a smaller R would raise
 the rail current past 0.5 mA at ff_hot, and a larger C1 = C2 tau past 5 ns.
 All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its
@@ -45,7 +45,7 @@ C {devices/iopin.sym} 0 -330 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 -300 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RA1
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -53,10 +53,10 @@ C {devices/lab_pin.sym} 200 -130 0 1 {name=lRA1p lab=rail}
 C {devices/lab_pin.sym} 200 -70 0 1 {name=lRA1m lab=r1s1n1}
 C {devices/lab_pin.sym} 180 -100 0 0 {name=lRA1b lab=vss}
 T {RA1: R1, string 1,
-segment 1; 5.73 x 22.27 um} 160 -50 0 0 0.15 0.15 {}
+segment 1; 5.73 x 22.08 um} 160 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 360 -100 0 0 {name=RB1
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -64,10 +64,10 @@ C {devices/lab_pin.sym} 360 -130 0 1 {name=lRB1p lab=att}
 C {devices/lab_pin.sym} 360 -70 0 1 {name=lRB1m lab=r2s1n1}
 C {devices/lab_pin.sym} 340 -100 0 0 {name=lRB1b lab=vss}
 T {RB1: R2, string 1,
-segment 1; 5.73 x 22.27 um} 320 -50 0 0 0.15 0.15 {}
+segment 1; 5.73 x 22.08 um} 320 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 520 -100 0 0 {name=RA2
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -75,10 +75,10 @@ C {devices/lab_pin.sym} 520 -130 0 1 {name=lRA2p lab=r1s1n1}
 C {devices/lab_pin.sym} 520 -70 0 1 {name=lRA2m lab=att}
 C {devices/lab_pin.sym} 500 -100 0 0 {name=lRA2b lab=vss}
 T {RA2: R1, string 1,
-segment 2; 5.73 x 22.27 um} 480 -50 0 0 0.15 0.15 {}
+segment 2; 5.73 x 22.08 um} 480 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 680 -100 0 0 {name=RB2
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -86,10 +86,10 @@ C {devices/lab_pin.sym} 680 -130 0 1 {name=lRB2p lab=r2s1n1}
 C {devices/lab_pin.sym} 680 -70 0 1 {name=lRB2m lab=foot}
 C {devices/lab_pin.sym} 660 -100 0 0 {name=lRB2b lab=vss}
 T {RB2: R2, string 1,
-segment 2; 5.73 x 22.27 um} 640 -50 0 0 0.15 0.15 {}
+segment 2; 5.73 x 22.08 um} 640 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 840 -100 0 0 {name=RA3
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -97,10 +97,10 @@ C {devices/lab_pin.sym} 840 -130 0 1 {name=lRA3p lab=rail}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=lRA3m lab=r1s2n1}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=lRA3b lab=vss}
 T {RA3: R1, string 2,
-segment 1; 5.73 x 22.27 um} 800 -50 0 0 0.15 0.15 {}
+segment 1; 5.73 x 22.08 um} 800 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 -100 0 0 {name=RB3
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -108,10 +108,10 @@ C {devices/lab_pin.sym} 1000 -130 0 1 {name=lRB3p lab=att}
 C {devices/lab_pin.sym} 1000 -70 0 1 {name=lRB3m lab=r2s2n1}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=lRB3b lab=vss}
 T {RB3: R2, string 2,
-segment 1; 5.73 x 22.27 um} 960 -50 0 0 0.15 0.15 {}
+segment 1; 5.73 x 22.08 um} 960 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1160 -100 0 0 {name=RA4
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -119,10 +119,10 @@ C {devices/lab_pin.sym} 1160 -130 0 1 {name=lRA4p lab=r1s2n1}
 C {devices/lab_pin.sym} 1160 -70 0 1 {name=lRA4m lab=att}
 C {devices/lab_pin.sym} 1140 -100 0 0 {name=lRA4b lab=vss}
 T {RA4: R1, string 2,
-segment 2; 5.73 x 22.27 um} 1120 -50 0 0 0.15 0.15 {}
+segment 2; 5.73 x 22.08 um} 1120 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 -100 0 0 {name=RB4
 W=5.73
-L=22.27
+L=22.08
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 1320 -130 0 1 {name=lRB4p lab=r2s2n1}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=lRB4m lab=foot}
 C {devices/lab_pin.sym} 1300 -100 0 0 {name=lRB4b lab=vss}
 T {RB4: R2, string 2,
-segment 2; 5.73 x 22.27 um} 1280 -50 0 0 0.15 0.15 {}
+segment 2; 5.73 x 22.08 um} 1280 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CA1 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 1 {name=lCA1t lab=att}
 C {devices/lab_pin.sym} 200 230 0 1 {name=lCA1b lab=rail}

@@ -310,7 +310,10 @@ Three attempts, each with blk_switch at ss_hot (tau) and ff_hot (residue and rai
 2. Attempt 1 with C1 = C2 3.5 % larger (units of 12.11 um): tau 4.97 ns, residue -1.36 mV, with
    the hold side 10 % larger -1.76 mV.
 3. Segments of 22.27 um (R 9 % lower) and C1 = C2 6.2 % larger (units of 12.27 um): tau 4.98 ns,
-   rail 493 uA, residue -1.16 mV, with the hold side 10 % larger -1.57 mV. This is kept.
+   rail 493 uA, residue -1.16 mV, with the hold side 10 % larger -1.57 mV. This is kept, with the
+   segments later shortened to 22.08 um: with the buffer's slew-rate change on hold, tau read
+   5.008 ns at ss_hot (a trial CI run), and 22.08 um gives 4.97 ns and 496 uA, residue -1.31 mV and
+   with the hold side 10 % larger -1.69 mV at ff_hot.
 With the hold side 10 % larger the residue still misses by 0.07 mV on the extracted switch. On the
 schematic switch, with the drawn junction areas, the same case reads -1.29 mV (blk_switch
 --schematic at ff_hot), and the residue -0.89 mV. The difference is the junction that Magic's
