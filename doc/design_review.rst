@@ -8,7 +8,11 @@ signoff/letsample.toml at tt, ss_cold, ss_hot, ff_hot and fs_cold with 30 fixed-
 where a row has them, and of signoff/ls_switch.toml, ls_holdcap.toml and ls_clkdrv.toml. In run 6
 ls_switch, ls_holdcap and ls_clkdrv are simulated from their extracted layouts (capacitance only) and
 every other block from its schematic; no figure here comes from the model, which is not built yet.
-"Crossing run" is ``make crossings`` of the same tree, recorded in doc/crossings.md.
+"Run 7" is ``.ci/run`` on a clean clone of commit 3a66578 (2026-12-25), the same runs with the
+model, the sequencer and ls_top added: ls_core's rows as in run 6, power, pd_current and the
+test-mode rows on ls_top with ls_seq as the kit's standard cells, the model's rows from the
+real-number model, and the sequencer's rows from Icarus and the OpenROAD flow. Every configuration
+ends SIGNOFF PASS in run 7. "Crossing run" is ``make crossings``, recorded in doc/crossings.md.
 
 Severity: *major* means that a locked row or the IP's function fails; *minor* means that a figure,
 a bench or a document is wrong while the rows still hold.
@@ -33,8 +37,9 @@ Review of the plan
      - C1 = C2 in ls_atten, with C1 + C2 matched to the hold side; C0 holds the rail pin at the edge
      - rows pedestal and function at every corner; blk_switch with the side capacitances 10 %
        apart (stretch rows)
-     - run 6: pedestal -0.79 to -0.13 mV at tt, worst -1.85 mV at ff_hot (limit +-3); residue
-       -1.63 mV at ff_hot, hold side 10 % larger -2.01 mV (bound +-1.5, listed in signoff/pending)
+     - run 7: pedestal -0.57 to -0.05 mV at tt, worst -1.48 mV at ff_hot (limit +-3); residue
+       -1.31 mV at ff_hot (bound +-1.5); hold side 10 % larger -1.69 mV extracted, listed in
+       signoff/pending (-1.29 mV on the schematic switch, development run)
    * - R2
      - THD about -58 dB at the ss corners with a 0.3 ns gate fall: the input-dependent turn-off
        instant adds to the Ron lag
@@ -42,15 +47,16 @@ Review of the plan
      - main gate falls at 15 V/ns or faster at ss_cold; dRon at most 20 Ohm
      - row thd at every corner; clkdrv_slew in signoff/ls_clkdrv.toml (extracted) and in blk_clk;
        switch_dron in blk_ron and signoff/ls_switch.toml
-     - run 6: thd -79.9 dB at tt, worst -72.1 dB at ss_cold (limit -60); gate fall 22.3 V/ns at
+     - run 7: thd -83.7 dB at tt, worst -71.6 dB at ss_cold (limit -60); gate fall 22.3 V/ns at
        ss_hot, extracted; dRon 18.73 Ohm at ss_cold, extracted
    * - R3
      - pedestal_mc: the buffer's offset alone gave 3 sigma about 6 mV with a 60 um2 pair
      - major
      - pair of 450 um2 a device, mirror of at least 45 um2, gm_n / gm_p at most 0.5
      - rows pedestal_mc_low, _mid, _high at every corner; ota_offset_sigma (stretch)
-     - run 6: 3 sigma worst -3.42 mV (low, ff_hot), +2.96 mV (mid, fs_cold), -3.22 mV (high,
-       ff_hot) (limit +-5); buffer offset sigma 0.78 to 0.79 mV (target 0.8)
+     - run 7: 3 sigma worst -3.29 mV (low, ff_hot), +3.27 mV (mid, fs_cold), -3.30 mV (high,
+       ff_hot) (limit +-5); buffer offset sigma 0.85 to 0.87 mV (stretch bound 0.8, listed in
+       signoff/pending)
    * - R4
      - the signed worst of three levels split into two lobes and inflated 3 sigma
      - minor
@@ -62,44 +68,46 @@ Review of the plan
      - major
      - n-well of the pair on vdd; the drains lowered (see C3)
      - rows pedestal and function at ff_hot; ota_follower_error (stretch)
-     - run 6: follower error -0.25 mV worst (ff_hot); pedestal -1.85 mV at ff_hot
+     - run 7: follower error -0.21 mV worst (ff_hot); pedestal -1.48 mV at ff_hot
    * - R6
      - phase margin under 55 deg at out 0.2 V, ff_hot, test gate off and on
      - major
      - second-stage Vov at most 0.12 V at ff_hot
      - row stability: four cases at every corner
-     - run 6: 73.2 to 78.2 deg at tt, worst 65.8 deg at ff_hot (limit 55)
+     - run 7: 70.9 to 79.6 deg at tt, worst 60.8 deg at ff_hot (limit 55)
    * - R7
      - droop 1.14 mV at ff_hot with 2 nA on 1.76 pF
      - minor
      - hold-node leakage at most 1.4 nA at ff_hot; the switch is not lvt
      - row droop at 105 C, both ways; switch_leak (stretch)
-     - run 6: droop -0.40 mV at tt, worst -0.46 mV at ff_hot (limit +-1); leakage 0.86 nA at most
+     - run 7: droop -0.41 mV at tt, worst -0.46 mV at ff_hot (limit +-1); leakage 0.86 nA at most
    * - R8
      - a 1 us supply ramp: start-up timed from the ramp's end is negative
      - major
      - the row times a 100 ns ramp from its start; slow ramps in the project's own row
      - rows startup and startup_slow
-     - run 6: startup 136.7 ns at tt, worst 158.7 ns at ss_cold (limit 500); startup_slow 1.00
+     - run 7: startup 136.7 ns at tt, worst 158.7 ns at ss_cold (limit 500); startup_slow 1.00
    * - R9
      - the sequencer could stick in READ or wrap its count
      - major
-     - return to IDLE on synchronised test = 0; max(hcnt, 8) latched on entering TRACK
-     - seq_bench
-     - not built yet (signoff/pending: ls_seq)
+     - return to IDLE on synchronised test = 0; max(hcnt, 8) latched on entering TRACK; test_sw
+       and tdone cleared through the second synchroniser flop, so a stopped clock cannot hold them
+     - seq_bench: every state code forced at power-up without pd, the clock stopped in READ, hcnt
+       0 to 9, 254 and 255, hcnt changed during HOLD; the fault seq_hold_one_short
+     - run 7: 0 failures in 1,066 checks; the fault is caught by seq_bench
    * - R10
      - tdone rose before the 50 pF test line settled
      - major
-     - SETTLE state of 16 clocks before tdone
-     - testmode on ls_top
-     - not built yet (signoff/pending: testmode)
+     - SETTLE state of 16 clocks before tdone; the tester reads 200 ns after tdone
+     - testmode on ls_top, the line parked at 0 V and at vdd (rows testmode_line, _line_hot)
+     - run 7: tline less out 0.00003 mV at 27 C and 0.0084 mV at 105 C (bound +-0.1)
    * - R11
      - CI could not fit every bench on ls_top; a broken centroid is invisible to ngspice
      - major
      - normal-mode benches on ls_core; the layout fault is a slip that LVS sees
      - ``.ci/run`` prints its wall time; the fault dummy_open in signoff/ls_switch.toml
-     - run 6: 8 min 58 s on 8 cores; dummy_open caught by lvs (3 devices against 2, 6 nets
-       against 5)
+     - run 7: 21 min 49 s on 8 cores, with a crossing run and a long record sharing the machine;
+       dummy_open caught by lvs
 
 Second review of the plan
 -------------------------
@@ -117,34 +125,36 @@ Second review of the plan
    * - 1
      - a decoding glitch on seq_en or seq_track reopens the switch during a test hold
      - major
-     - seq_en and seq_track are direct flop outputs
-     - testmode, with the rail moved during the hold
-     - not built yet (signoff/pending: seq_direct_flops)
+     - seq_en, seq_track and test_sw are direct flop outputs
+     - flow/run_flow.sh checks the routed netlist (each is a dfrtp through one buffer); testmode
+       with the rail moved to the far end during the hold (row testmode_hold, 27 C)
+     - run 7: out moved -0.012 and -0.006 mV through the two test holds (bound +-0.2)
    * - 2
      - wake measured at one clock phase reads up to 80 ns short
      - minor
      - wake releases pd at five clock phases and judges the worst
      - row wake
-     - run 6: 231.6 ns at tt, worst 292.2 ns at ss_cold (limit 500)
+     - run 7: 311.6 ns at tt, worst 392.2 ns at ss_cold (limit 500)
    * - 3
      - a short low pulse on test raises tdone again for the old sample
      - major
      - synchronisers clear while raw test is low; tdone and test_sw gated by the second flop
-     - seq_bench with short low pulses
-     - not built yet (signoff/pending: seq_short_test_pulse)
+     - seq_bench with short low pulses between clock edges, in HOLD and in READ
+     - run 7: 0 failures
    * - 4
      - the droop that a tester reads is not hcnt clocks
      - major
-     - tline read at a stated delay after tdone for two hold counts
-     - testmode
-     - not built yet (signoff/pending: seq_droop_reading)
+     - tline read 200 ns after tdone for hcnt 8 and 40; the rate is their difference over 32
+       clocks
+     - testmode at 105 C (rows testmode_reading_gap, testmode_rate)
+     - run 7: readings 1.29 mV apart; the rate within 0.31 % of out's own slope (bound 10 %)
    * - 5
      - power-down current left out the sequencer and the clock's state
      - minor
      - pd_current with the clock running; ls_clkgen gates the clock with pd at its first gate
-     - stretch row pd_current; the sequencer's share with ls_top
-     - run 6: 0.0034 uA at tt, 0.0093 uA at ff_hot, 105 C (vdd alone; signoff/pending:
-       pd_current_with_seq)
+     - stretch row pd_current on ls_top, vdd and the rail pin together; ls_seq gates its clock
+       with pd at the kit's clock-gate cell, ahead of its tree
+     - run 7: 0.089 uA at tt, 0.205 uA at ff_hot, 105 C (bound 1 uA)
 
 Review of the first cut
 -----------------------
@@ -168,30 +178,32 @@ Review of the first cut
        biases its PMOS sources from a local 60 uA diode, so that the output's kick on the bias dies
        within the track
      - row settle at every corner (letsample/measure.py, with known-answer tests)
-     - run 6: -0.009 to +0.003 mV at tt, worst +0.022 mV at fs_cold (limit +-0.2)
+     - run 7: -0.012 to -0.002 mV at tt, worst +0.022 mV at ss_hot (limit +-0.2)
    * - C2
      - thd -57.9 dB at fs_cold; follower error -1.21 mV at 0.2 V
      - major
      - nfet_01v8_lvt mirror and second stage at one length and current density; the lift is a
        ratio of like resistors
      - rows thd, pedestal and function at fs_cold
-     - run 6 at fs_cold: thd -81.6 dB (limit -60), pedestal -0.26 to +0.09 mV (limit +-3),
-       function -1.48 to +1.14 mV (limit +-5)
+     - run 7 at fs_cold: thd -81.3 dB (limit -60), pedestal -0.14 to +0.12 mV (limit +-3),
+       function -1.04 to +1.40 mV (limit +-5)
    * - C3
      - pair Vds - Vdsat -2 mV with 0.2 V in at ff, 1.62 V, 105 C; A0 45.8 dB, thd -63.7 dB
      - major
      - the pair's drains lowered by about 0.1 V (as C2)
      - own rows ota_pair_margin (every corner), ota_pair_margin_ff_1v62 and stability_ff_1v62;
        the crossing run
-     - run 6: 106.8 mV and 65.0 deg at ff, 1.62 V, 105 C (rule 50 mV, limit 55 deg). The crossing
-       fs_hot keeps only 13.4 mV (stretch row ota_pair_margin_fs_hot, thd there -62.6 dB);
+     - run 7: 109.1 mV and 63.1 deg at ff, 1.62 V, 105 C (rule 50 mV, limit 55 deg). The crossing
+       fs_hot keeps only 16.1 mV (stretch row ota_pair_margin_fs_hot, thd there -65.5 dB);
        three attempts are in doc/design-notes.md and the case is in signoff/pending
    * - C4
      - 449 uA from the rail pin in power-down at ff_hot
      - minor
-     - a power-down switch in ls_atten's ground leg; pd_current counts vdd and the rail pin
-     - pd_current
-     - not built yet (signoff/pending: atten_power_down)
+     - MPD, a 400 um nfet in ls_atten's ground leg, off in power-down; pd_current counts vdd and
+       the rail pin
+     - pd_current on ls_top; function at every corner (its on-resistance is part of R2)
+     - run 7: 0.089 uA at tt, 0.205 uA at ff_hot (rail pin 1.6 to 3.2 nA, development runs);
+       function worst -1.81 mV at ff_hot (the switch costs at most +0.58 mV, development runs)
    * - C5
      - a stability case with no unity-gain crossing printed nothing and went unjudged
      - minor
@@ -203,14 +215,15 @@ Review of the first cut
      - with the test gate on, a 10 mV step leaves 0.13 to 0.23 mV 40 ns later
      - minor
      - the datasheet says that ADC samples are not valid while the test gate is on
-     - the datasheet
-     - not written yet (signoff/pending: datasheet)
+     - doc/datasheet.md, section Test mode
+     - written (no figure)
    * - C7
      - the buffer's offset depends on ngspice's compatibility mode
      - minor
-     - every deck that the model fits from runs through $SIGNOFF_HEADER
+     - every deck that the model fits from includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and
+       ngspice gets signoff's start-up file
      - model_agree
-     - not built yet (signoff/pending: model)
+     - run 7: 0.008 mV at tt (limit 0.5)
 
 Review of the mended plan
 -------------------------
@@ -228,24 +241,27 @@ Review of the mended plan
    * - M1
      - testmode on ls_top with hcnt 255 takes 11 to 110 minutes
      - major
-     - CI runs hcnt 8 and 40; 255 runs in seq_bench and a recorded make target
-     - ``.ci/run`` wall time
-     - not built yet (signoff/pending: testmode)
+     - CI runs hcnt 8 and 40; 255 runs in seq_bench and in ``make testmode-255``; the ls_top
+       benches use KLU and a 1 ns step limit (2 min 41 s a microsecond, from 7 min 46 s)
+     - ``.ci/run`` wall time; doc/testmode-255.md
+     - run 7: 21 min 49 s (testmode about 15 min a temperature); hcnt 255 on ls_top met its rows
+       in 53 minutes on one thread (commit d05d454)
    * - M2
      - a model fault inside a fitted block moves both sides and cancels
      - major
-     - the model fault is a slip at the ls_core level
-     - the model fault under model_agree
-     - not built yet (signoff/pending: fault_model)
+     - the model fault is a slip at the ls_core level: the hold capacitor instance repeated in
+       netlist/ls_core.spice, which the block fits do not see
+     - the fault hold_cap_doubled under model_agree
+     - development run: ped_err_mv 1.163 mV with the fault; run 7: caught
    * - M3
      - at 27 C two hold counts differ by 0.05 mV, so a reading that ignores the count passes
      - major
      - the droop part of testmode at 105 C, the rate within 10 % of out's own slope
-     - testmode
-     - not built yet (signoff/pending: testmode)
+     - testmode_reading_gap and testmode_rate at 105 C
+     - run 7: 1.29 mV apart (27 C: 0.005 mV); rate error -0.31 %
    * - M4
      - a test begun with test high at pd release samples inside the wake window
      - major
      - ls_seq stays in IDLE for 6 clocks after pd falls
-     - seq_bench and testmode
-     - not built yet (signoff/pending: ls_seq)
+     - seq_bench (test high when pd falls); testmode_wake on ls_top
+     - run 7: 0 failures; 6 clocks in IDLE on ls_top

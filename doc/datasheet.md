@@ -47,7 +47,41 @@ voltage on an analog test line, so that the hold droop can be read directly.
 | Load on tline (the tester) | | 50 | | pF |
 | Source impedance of the rail | | 50 | | Ohm |
 
-ELECTRICAL
+## Electrical characteristics
+
+Every figure comes from run 7, the `.ci/run` of commit 3a66578 named in README.md, over the five
+corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ss_hot (ss, 1.62 V,
+105 C), ff_hot (ff, 1.98 V, 105 C) and fs_cold (fs, 1.62 V, -20 C). Min and max are taken over all
+five corners and every point of the bench, and typ is the tt value or its range over the bench's
+points. "Core extracted" means ls_core on transistors with ls_switch, ls_holdcap and ls_clkdrv
+extracted from their layouts (capacitance only) and the other blocks schematic, and "ls_top" adds
+the sequencer as the kit's standard cells. The rail drives the IP through 50 Ohm and out drives
+2 pF.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Pedestal (held output less the switch input) | 0.2 to 0.6 V at the switch, no trim | -1.48 | -0.57 to -0.05 | +0.12 | +-3 | mV | core extracted |
+| Pedestal, 3 sigma of 30 mismatch samples | switch input 0.2 / 0.4 / 0.6 V | -3.30 | | +3.27 | +-5 | mV | core extracted |
+| Held sample less half the rail | staircase over 0.4 to 1.2 V, full-scale jumps | -1.81 | -1.28 to +1.16 | +1.40 | +-5 | mV | core extracted |
+| Droop over 1 us | 105 C, input at the far end | -0.46 | -0.41 | -0.36 | +-1 | mV | core extracted |
+| THD | 800 mVpp rail at 4.84 MHz, 64 samples | -83.7 | -83.7 | -71.6 | <= -60 | dB | core extracted |
+| Settling error 40 ns into hold | after a full-scale step at the start of track | -0.022 | -0.012 to -0.002 | +0.022 | +-0.2 | mV | core extracted |
+| First valid sample after pd falls | worst of five clock phases, bias start included | 251 | 312 | 392 | <= 500 | ns | core extracted |
+| Bias start-up | from pd release; from the start of a 100 ns supply ramp | 50 | 64 / 137 | 159 | <= 500 | ns | schematic (ls_bias) |
+| Buffer phase margin | out 0.2 and 0.6 V, test gate off and on | 60.8 | 70.9 to 79.6 | 82.7 | >= 55 | deg | schematic (ls_ota) |
+| Supply power | 10 MS/s, staircase, sequencer idle | | 1.39 | | <= 2.4 (tt) | mW | ls_top |
+| Power-down current, vdd and rail together | 105 C, clock running, rail 1.2 V | 0.065 | 0.089 | 0.205 | <= 1 (stretch) | uA | ls_top |
+| Rail input current | rail at 1.2 V, powered | 376 | 445 | 496 | <= 500 (target) | uA | core extracted (blk_switch) |
+| Hold-node leakage | 105 C, switch off, att and hold at opposite ends | 0.80 | 0.82 to 0.84 | 0.86 | <= 1.4 (target) | nA | core extracted (blk_leak) |
+| Test line on-resistance | 0.2 and 0.6 V | 340 | 346 to 589 | 1324 | <= 2000 (target) | Ohm | schematic (ls_testgate) |
+| Droop rate read on tline, against out's own slope | tt, 105 C, hcnt 8 and 40 | | -0.31 | | +-10 | % | ls_top |
+| tline less out at the reading | 200 ns after tdone, line parked at 0 V and vdd | | 0.00003 (27 C), 0.0084 (105 C) | | +-0.1 | mV | ls_top |
+| Model's pedestal less the transistors' | tt, 0.2 to 0.6 V | | 0.008 | | <= 0.5 | mV | model and core extracted |
+| SNDR | tt, 800 mVpp at 4.85 MHz, 1,024 samples, noise estimated from .noise | | 57.0 | | >= 60 (stretch, missed) | dB | model |
+
+The SNDR is the front end's alone, with kT/C on the hold node (46 uV rms) and the buffer's output
+noise (about 200 uV rms at tt) as estimates from .noise, because ngspice has no periodic noise
+analysis. The stretch row's 60 dB is not met (doc/design-notes.md has the three attempts).
 
 ## Timing of one period
 
@@ -70,11 +104,12 @@ A clock edge of any speed gives one clean sample a period, because ls_clkgen has
 ## Power-down
 
 While pd is high the switch stays open, the bias, buffer and attenuator are off, the sequencer is
-reset and its clock is gated, and out and tline are not driven. The rail pin then draws only
+reset and its clock is gated, and out carries no valid sample. The rail pin then draws only
 leakage. After pd falls, the first valid held sample comes within 500 ns (the wake row, judged at
 the worst of five clock phases), so you should discard the samples of the first 500 ns.
 
-TIMINGROWS
+In run 7 the first valid sample came 251 to 392 ns after pd fell (ss_cold the slowest), and the
+supply and rail pins drew 0.065 to 0.205 uA together in power-down at 105 C.
 
 ## Test mode
 
@@ -106,7 +141,12 @@ had 1.8 us to settle from wherever your tester parked it (0 V or vdd), which is 
 behind the test gate needs. Read the droop at 105 C, where the two readings differ by more than a
 millivolt. At 27 C they differ by only a few microvolts.
 
-TESTROWS
+In run 7 (tt, 105 C, ls_top) the two readings were 1.29 mV apart, and the droop rate from tline was
+within 0.31 % of out's own slope. The sequence started exactly 6 clocks after pd fell with test
+already high, the hold lasted exactly 8 and 40 clocks, and tline was within 0.0084 mV of out at the
+reading from either park. A run with hcnt 255 is recorded in doc/testmode-255.md. It ran on commit
+d05d454, before the attenuator's resistor segments were trimmed from 22.27 to 22.08 um, and was
+not run again after that trim.
 
 Note that samples that your ADC takes while test_sw is high are not valid. With the test gate on,
 the buffer drives the tester's 50 pF as well as the ADC's 2 pF, and a 10 mV step still has 0.13 to
@@ -122,11 +162,13 @@ from block simulations at the corner that you choose (`make model`), and its ped
 against the transistors' at the typical corner. The user guide is doc/model.md, and the records too
 long for CI are in doc/model-records.md.
 
-MODELROWS
+In run 7 the model's pedestal was within 0.008 mV of the transistors' over the input range at tt,
+and its SNDR was 57.0 dB with the .noise estimates.
 
 ## Curves
 
-CURVEINTRO
+The curves are drawn by `make plots RUN='run 7 ...'` (letsample/plots.py) from the waveforms that
+run 7 left, on the same netlists as the table above.
 
 | | |
 |---|---|

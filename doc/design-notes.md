@@ -4,7 +4,9 @@ One note for each design failure met, with its cause and its fix, from the bench
 in the note. A figure marked "run 5" is from the `signoff run` of the first cut, on the schematic
 with estimated wire loads. A figure marked "run 6" is from the `.ci/run` named in README.md, with
 ls_switch, ls_holdcap and ls_clkdrv extracted from their layouts (capacitance only) and every other
-block schematic. The sections on the drawn cells say which of their figures are extracted. Every
+block schematic. A figure marked "run 7" is from the `.ci/run` of commit 3a66578, with the model,
+the sequencer and ls_top added. The sections on the drawn cells say which of their figures are
+extracted. Every
 other figure (the failures themselves, and fixes that later changes superseded) is from a
 development run of that bench with `signoff sim`, made before the fix or between fixes and not kept.
 

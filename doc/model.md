@@ -101,48 +101,48 @@ The bench takes about 80 s at tt on one core, of which the chain's pedestal swee
 
 ## Results at tt
 
-These figures come from `make model` on 2026-12-25: the model against the chain on transistors,
-with ls_switch, ls_holdcap and ls_clkdrv extracted from their layouts (capacitance only) and the
-other blocks schematic. The pedestal is the held output at the ADC instant less att 1 ns before
-hold begins, at the first hold of each rail level of the sweep.
+These figures come from the model bench in run 7, the `.ci/run` of commit 3a66578 named in
+README.md: the model against the chain on transistors, with ls_switch, ls_holdcap and ls_clkdrv
+extracted from their layouts (capacitance only) and the other blocks schematic. The pedestal is the
+held output at the ADC instant less att 1 ns before hold begins, at the first hold of each rail
+level of the sweep.
 
 | switch input | chain (transistors) | model | gap |
 |---|---|---|---|
-| 0.20 V | -0.785 mV | -0.786 mV | -0.001 mV |
-| 0.25 V | -0.702 mV | -0.703 mV | -0.001 mV |
-| 0.30 V | -0.629 mV | -0.626 mV | +0.003 mV |
-| 0.35 V | -0.552 mV | -0.554 mV | -0.002 mV |
-| 0.40 V | -0.486 mV | -0.488 mV | -0.001 mV |
-| 0.45 V | -0.444 mV | -0.426 mV | +0.018 mV |
-| 0.50 V | -0.375 mV | -0.371 mV | +0.004 mV |
-| 0.55 V | -0.328 mV | -0.320 mV | +0.008 mV |
-| 0.60 V | -0.272 mV | -0.275 mV | -0.003 mV |
+| 0.20 V | -0.566 mV | -0.570 mV | -0.004 mV |
+| 0.25 V | -0.514 mV | -0.513 mV | +0.002 mV |
+| 0.30 V | -0.465 mV | -0.459 mV | +0.006 mV |
+| 0.35 V | -0.412 mV | -0.408 mV | +0.003 mV |
+| 0.40 V | -0.367 mV | -0.362 mV | +0.005 mV |
+| 0.45 V | -0.321 mV | -0.319 mV | +0.003 mV |
+| 0.50 V | -0.284 mV | -0.279 mV | +0.005 mV |
+| 0.55 V | -0.248 mV | -0.243 mV | +0.005 mV |
+| 0.60 V | -0.209 mV | -0.210 mV | -0.001 mV |
 
 | figure | value |
 |---|---|
-| ped_err_mv, over all 18 holds | 0.018 mV |
-| sndr_db, front end, noise estimated from .noise | 55.4 dB |
-| sndr_adc10_db, with an ideal 10-bit quantiser | 54.7 dB |
-| thd_model_db, without noise | -78.7 dB |
-| snr_ktc_calc_db, kT/C alone, computed | 69.8 dB |
+| ped_err_mv, over all 18 holds | 0.008 mV |
+| sndr_db, front end, noise estimated from .noise | 57.0 dB |
+| sndr_adc10_db, with an ideal 10-bit quantiser | 55.7 dB |
+| thd_model_db, without noise | -81.6 dB |
 
 sndr_db misses the specification's stretch figure of 60 dB. The buffer's output noise estimate,
-243 uV rms (mostly between 30 and 400 MHz, where the closed loop peaks), outweighs the 46 uV of
+201 uV rms (mostly between 120 and 250 MHz, where the closed loop peaks), outweighs the 43 uV of
 kT/C on hold. The SNDR is for an ADC that samples out with no band limit of its own.
 
 | parameter | at tt | parameter | at tt |
 |---|---|---|---|
-| k_att | 0.500001 | buf_off_mv | -0.117 mV |
-| r_in_ohm | 2932 Ohm | buf_gain | 0.999992 |
-| tau_track_ns | 3.95 ns | buf_tau_ns | 3.31 ns |
-| tau_att_ns | 2.26 ns | buf_sr_rise, buf_sr_fall | 0.051, 0.081 V/ns |
-| kc_hold, kc_track | 0.456, 0.184 | t_wake_ns | 78.9 ns |
-| share_att | 0.404 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
-| c_hold_pf | 2.99 pF | leak0, leak1 | -6.73 pA, 8.19 pA/V |
-| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 45.8 uV |
-| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 243 uV |
-| toff0, toff1 | 84.8 ps, 55.0 ps/V | ft_ratio | 0.00398 |
-| ped0, ped1, ped2 | -0.362 mV, 1.29 mV/V, -1.11 mV/V2 | kick | 0.118 |
+| k_att | 0.50042 | buf_off_mv | -0.087 mV |
+| r_in_ohm | 2649 Ohm | buf_gain | 1.000005 |
+| tau_track_ns | 3.66 ns | buf_tau_ns | 2.70 ns |
+| tau_att_ns | 2.16 ns | buf_sr_rise, buf_sr_fall | 0.067, 0.116 V/ns |
+| kc_hold, kc_track | 0.460, 0.195 | t_wake_ns | 153.7 ns |
+| share_att | 0.423 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
+| c_hold_pf | 2.98 pF | leak0, leak1 | -6.52 pA, 8.45 pA/V |
+| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 42.6 uV |
+| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 201 uV |
+| toff0, toff1 | 95.8 ps, 53.7 ps/V | ft_ratio | 0.00398 |
+| ped0, ped1, ped2 | -0.268 mV, 0.900 mV/V, -0.735 mV/V2 | kick | 0.137 |
 
 ## Long records
 
@@ -154,5 +154,5 @@ results, failures too, are written to doc/model-records.md.
 
 tests/faults/hold_cap_doubled.patch repeats the hold capacitor's instance line in ls_core, a slip at
 the level above the fitted blocks. The block decks each place one ls_holdcap and do not see it. The
-chain's pedestal moves by up to -1.16 mV, and ped_err_mv reads 1.163 mV in a run of signoff's faults check on
-2026-12-25, so model_agree fails. A slip inside a fitted block would move the model with the chain.
+chain's pedestal moves by up to -1.16 mV, and ped_err_mv read 1.163 mV in a development run of
+signoff's faults check on 2026-12-25, so model_agree fails. Run 7's faults check caught it too. A slip inside a fitted block would move the model with the chain.
