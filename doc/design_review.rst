@@ -39,7 +39,7 @@ Review of the plan
        apart (stretch rows)
      - run 7: pedestal -0.57 to -0.05 mV at tt, worst -1.48 mV at ff_hot (limit +-3); residue
        -1.31 mV at ff_hot (bound +-1.5); hold side 10 % larger -1.69 mV extracted, listed in
-       signoff/pending (-1.29 mV on the schematic switch, development run)
+       signoff/pending (-1.30 mV on the schematic switch, development run)
    * - R2
      - THD about -58 dB at the ss corners with a 0.3 ns gate fall: the input-dependent turn-off
        instant adds to the Ron lag

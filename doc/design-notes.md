@@ -315,10 +315,13 @@ Three attempts, each with blk_switch at ss_hot (tau) and ff_hot (residue and rai
    rail 493 uA, residue -1.16 mV, with the hold side 10 % larger -1.57 mV. This is kept, with the
    segments later shortened to 22.08 um: with the buffer's slew-rate change on hold, tau read
    5.008 ns at ss_hot (a trial CI run), and 22.08 um gives 4.97 ns and 496 uA, residue -1.31 mV and
-   with the hold side 10 % larger -1.69 mV at ff_hot.
+   with the hold side 10 % larger -1.69 mV at ff_hot. At the ff_cold crossing (ff, 1.98 V, -20 C)
+   the rail then draws 529 uA (crossing run), over the 0.5 mA target. The resistor's spread from
+   ss_hot to ff_cold is wider than the two targets allow together, so that case is listed in
+   signoff/pending.
 With the hold side 10 % larger the residue still misses by 0.07 mV on the extracted switch. On the
-schematic switch, with the drawn junction areas, the same case reads -1.29 mV (blk_switch
---schematic at ff_hot), and the residue -0.89 mV. The difference is the junction that Magic's
+schematic switch, with the drawn junction areas, the same case reads -1.30 mV (blk_switch
+--schematic at ff_hot, on the final tree), and the residue -0.90 mV. The difference is the junction that Magic's
 extraction adds to the dummy fingers (about 85 fF on hold; signoff/pending, pex_shorted_dummy).
 
 ## ls_ota: slew rate
