@@ -90,7 +90,8 @@ mode with hcnt 255 on ls_top, run on commit d05d454, before the attenuator's las
 crossings outside the lock). The design's failures, with cause and fix, are in
 doc/design-notes.md. What is not met is listed in signoff/pending, which `make test` prints: the
 stretch row sndr_model (57.0 dB), the buffer's pair margin at the fs_hot crossing, the switch's
-residue with the hold side 10 % larger on the extracted switch, and the buffer's offset sigma.
+residue with the hold side 10 % larger on the extracted switch, the buffer's offset sigma, and
+the attenuator's rail current at the ff_cold crossing (529 uA against 500 uA).
 
 ## Commands
 
