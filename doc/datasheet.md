@@ -79,16 +79,16 @@ the sequencer as the kit's standard cells. The rail drives the IP through 50 Ohm
 | Model's pedestal less the transistors' | tt, 0.2 to 0.6 V | | 0.008 | | <= 0.5 | mV | model and core extracted |
 | SNDR | tt, 800 mVpp at 4.85 MHz, 1,024 samples, noise estimated from .noise | | 57.0 | | >= 60 (stretch, missed) | dB | model |
 
-The SNDR is the front end's alone, with kT/C on the hold node (46 uV rms) and the buffer's output
-noise (about 200 uV rms at tt) as estimates from .noise, because ngspice has no periodic noise
+The SNDR is the front end's alone, with kT/C on the hold node (43 uV rms) and the buffer's output
+noise (201 uV rms at tt) as estimates from .noise, because ngspice has no periodic noise
 analysis. The stretch row's 60 dB is not met (doc/design-notes.md has the three attempts).
 
 ## Timing of one period
 
 The clock sets the sampling. While clk is high the switch tracks the attenuated rail, and the falling
 edge of clk starts the hold: the main switch's gate (phi_m) falls through vdd/2 about 1.3 ns after
-clk's falling edge, and this instant is called "hold begins". The dummy's gate rises 0.3 to 2 ns
-later. Your ADC must sample out 40 ns after hold begins (the ADC instant), which leaves it about
+clk's falling edge, and this instant is called "hold begins". The dummy's gate rises 0.4 to 0.8 ns
+later (blk_clk in run 7). Your ADC must sample out 40 ns after hold begins (the ADC instant), which leaves it about
 8 ns before the next track starts at a 10 MHz, 50 % clock.
 
 | Event | Time | Note |
@@ -99,7 +99,8 @@ later. Your ADC must sample out 40 ns after hold begins (the ADC instant), which
 | ADC instant | hold begins + 40 ns | out is within 0.2 mV of its final value |
 | next clk rise | 100 ns | out starts to track again |
 
-A clock edge of any speed gives one clean sample a period, because ls_clkgen has a Schmitt input.
+A clock with 20 ns edges still gives one clean sample a period (blk_clk), because ls_clkgen has a
+Schmitt input.
 
 ## Power-down
 
@@ -150,7 +151,7 @@ not run again after that trim.
 
 Note that samples that your ADC takes while test_sw is high are not valid. With the test gate on,
 the buffer drives the tester's 50 pF as well as the ADC's 2 pF, and a 10 mV step still has 0.13 to
-0.23 mV to go 40 ns later. During a whole test sequence (seq_en high) out holds the test sample
+0.23 mV to go 40 ns later (a finding of the review of the first cut, doc/design_review.rst). During a whole test sequence (seq_en high) out holds the test sample
 instead of following clk, so you should ignore the ADC's output from test rising until test has
 been low for one clock.
 
