@@ -106,8 +106,8 @@ Review of the plan
      - major
      - normal-mode benches on ls_core; the layout fault is a slip that LVS sees
      - ``.ci/run`` prints its wall time; the fault dummy_open in signoff/ls_switch.toml
-     - run 7: 21 min 49 s on 8 cores, with a crossing run and a long record sharing the machine;
-       dummy_open caught by lvs
+     - run 7: 21 min 49 s on 8 cores, with a crossing run and a long record sharing the machine
+       (21 min 48 s alone, commit 85ed126); dummy_open caught by lvs
 
 Second review of the plan
 -------------------------

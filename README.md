@@ -43,7 +43,8 @@ a crossing run and a long test-mode record sharing the machine): `signoff run` o
 signoff/letsample.toml at the five corners of the lock (tt; ss_cold: ss, 1.62 V, -20 C; ss_hot: ss,
 1.62 V, 105 C; ff_hot: ff, 1.98 V, 105 C; fs_cold: fs, 1.62 V, -20 C) with 30 fixed-seed mismatch
 samples where a row has them, and of the three drawn cells' own configurations. Every configuration
-ends SIGNOFF PASS. In the transistor figures ls_switch, ls_holdcap and ls_clkdrv are extracted from
+ends SIGNOFF PASS. A second `.ci/run`, of commit 85ed126 (which changes only documents), alone on
+the machine, gave every figure the same in 21 min 48 s. In the transistor figures ls_switch, ls_holdcap and ls_clkdrv are extracted from
 their layouts (capacitance only) and the other analog blocks are schematic (xschem netlists with the
 kit's junction areas and estimated wire loads); signoff's own table calls such a mixed netlist "the
 schematic". power, pd_current and the test-mode rows run on ls_top, with ls_seq as the kit's
