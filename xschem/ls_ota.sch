@@ -25,7 +25,7 @@ C {devices/iopin.sym} 0 -860 0 0 {name=p7 lab=vss}
 T {MT: 60 units, W = 150 (60 x 2.5), L = 0.5: tail 196 uA at tt.
 A rising output slews at about Itail / Cc, and Cc is near 2.9 pF
 with Cgd(M5) at cap high: 41.3 V/us at ss_cold, the least of the
-corners (blk_ota; 44 units gave 32.5). With 0.6 V in it keeps
+corners (blk_ota; target 40). With 0.6 V in it keeps
 92 mV over Vdsat at ss_cold, the least of the corners.} 120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MT
 W=150
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 1220 -400 0 1 {name=l12 lab=vdd}
 T {M6: 128 units, W = 320 (128 x 2.5), L = 0.5: 450 uA at tt.
 It must exceed Itail * (1 + CL / Cc), with CL near 3 pF once the
 MIM bottom plates are counted, or a rising output slews slower than
-Itail / Cc: 120 units gave 1.8 V/us less at ss_cold.
+Itail / Cc, because M5 then nearly cuts off during the slew.
 128 units put M5 at M3's current density (8 units a 30 um finger).} 1620 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=M6
 W=320
@@ -415,8 +415,8 @@ so pl = pbias. Its 60 uA give pl about 2 kOhm: with CPL
 the kick that out's step puts on pl through Cgd(M6, MT)
 dies in about 10 ns. pbias alone, behind ls_bias's diode
 and 3 pF of gates, would take 20 ns and move the floating
-hold node after the edge. Halving it to 9 units
-raised settle to 0.09 mV at ss_hot.} 3620 -560 0 0 0.2 0.2 {}
+hold node after the edge. Fewer units would slow pl's
+recovery in proportion.} 3620 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3700 -400 0 0 {name=MPL
 W=45
 L=0.5
@@ -497,10 +497,10 @@ C {devices/lab_pin.sym} 4180 400 0 0 {name=l118 lab=pd}
 C {devices/lab_pin.sym} 4220 430 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 4220 400 0 1 {name=l120 lab=vss}
 T {CPL: MIM 44.5 x 44.5 (4 pF), pl to vdd, bottom plate on vdd.
-The bias chain's noise on pl reached out through M6 and MT above
-the loop's crossover (190 uV rms of 271 at tt): CPL filters it
-above about 20 MHz, 201 uV rms at tt. At wake MNB2's 60 uA must
-pull pl 1.1 V down from vdd: 392 ns at ss_cold, 272 ns without CPL.} 4120 -560 0 0 0.2 0.2 {}
+The bias chain's noise on pl reaches out through M6 and MT above
+the loop's crossover: CPL filters it above about 20 MHz, leaving
+the buffer 201 uV rms at tt. At wake MNB2's 60 uA must pull pl
+1.1 V down from vdd: wake 392 ns at ss_cold (limit 500 ns).} 4120 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -400 0 0 {name=CPL model=cap_mim_m3_1 W=44.5 L=44.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4200 -430 0 1 {name=l121 lab=pl}
 C {devices/lab_pin.sym} 4200 -370 0 1 {name=l122 lab=vdd}

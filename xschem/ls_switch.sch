@@ -7,7 +7,7 @@ E {}
 T {ls_switch: NMOS sampling switch with a half-width NMOS dummy on the opposite phase.
 Main M: 12 fingers of nfet_01v8, W = 10 um, L = 0.15 (120 um), drain att, source hold,
 gate phi_m, body vss. The width is set by dRon over 0.2 to 0.6 V at ss_cold (1.62 V, -20 C,
-Ron about 9 Ohm at 0.2 V and 28 Ohm at 0.6 V): 80 um gave 28 Ohm, 120 um gives 19 Ohm,
+Ron about 9 Ohm at 0.2 V and 28 Ohm at 0.6 V): dRon goes as 1/W, and 120 um gives 19 Ohm,
 under the 20 Ohm that THD allows. Standard Vt: off, it never sees Vgs above -0.2 V (the
 range starts at 0.2 V); its junctions leak about 0.5 nA from hold at ff_hot (blk_leak
 with a capacitor for the buffer); with the buffer on hold the net is under 0.2 nA.
