@@ -129,6 +129,36 @@ def settle_errors_mv(t, rail, out, starts, min_steady=6, step_v=0.1, same_v=0.01
     return errors
 
 
+def feedthrough_db(t, att, out, starts, step_v=0.1, same_v=1e-3):
+    """Hold-mode feedthrough of each hold in which att moves by more than `step_v` between the
+    sampling edge and the ADC instant, in dB.
+
+    The hold before it must have sampled the same level (within `same_v`) with att still; the
+    change of out between the two ADC instants, over the change of att in the moving hold, is
+    the feedthrough."""
+    edge = [value_at(t, att, s - PED_LEAD) for s in starts]
+    late = [value_at(t, att, s + ADC_DELAY) for s in starts]
+    results = []
+    for i, s in enumerate(starts):
+        moved = late[i] - edge[i]
+        if abs(moved) <= step_v:
+            continue
+        if i == 0:
+            raise MeasureError(f"att moves in the first hold ({s * 1e9:.1f} ns), which has no "
+                               "clean hold before it")
+        if abs(edge[i - 1] - edge[i]) > same_v or abs(late[i - 1] - edge[i - 1]) > same_v:
+            raise MeasureError(f"the hold before {s * 1e9:.1f} ns is not a clean hold of the same "
+                               "level")
+        change = value_at(t, out, s + ADC_DELAY) - value_at(t, out, starts[i - 1] + ADC_DELAY)
+        if change == 0.0:
+            raise MeasureError(f"out does not move at all in the hold at {s * 1e9:.1f} ns: the "
+                               "record is not a simulation")
+        results.append(20.0 * math.log10(abs(change / moved)))
+    if not results:
+        raise MeasureError("att moves in no hold: the record has no feedthrough step")
+    return results
+
+
 def first_valid_ns(instants, values, t_release, reference, tol_mv=0.2):
     """Time from `t_release` to the first ADC instant after which every sample lies within
     `tol_mv` of `reference`, in ns. The last sample must itself lie within it."""

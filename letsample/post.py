@@ -83,6 +83,15 @@ def settle(args):
     return [("err_mv", e) for e in errors]
 
 
+def feedthrough(args):
+    w = _table("feedthrough", ["phim", "att", "out"])
+    starts = _holds_after(w, _vdd(), args.t_from)
+    values = measure.feedthrough_db(w["time"], w["att"], w["out"], starts)
+    if args.expect is None or len(values) != args.expect:
+        raise measure.MeasureError(f"{len(values)} holds with att moving, {args.expect} expected")
+    return [("ft_db", v) for v in values]
+
+
 def thd(args):
     w = _table("thd", ["phim", "out"])
     starts = _holds_after(w, _vdd(), args.t_from)
@@ -115,7 +124,7 @@ def wake(args):
 
 BENCHES = {
     "function": function, "pedestal": pedestal, "pedestal_mc": pedestal_mc, "droop": droop,
-    "settle": settle, "thd": thd, "wake": wake,
+    "settle": settle, "thd": thd, "wake": wake, "feedthrough": feedthrough,
 }
 
 

@@ -154,6 +154,83 @@ def test_settle_without_rail_fails(tmp_path):
     assert rc != 0 and not figures
 
 
+# ---- feedthrough ------------------------------------------------------------------------
+
+def feedthrough_wave(first, second, ratio, periods=10, moves=(4, 8), at=5e-9, tau=2e-9):
+    """phi_m, att and out over `periods` periods. att starts at `first`; in the holds of the
+    periods in `moves` it moves between `first` and `second`, `at` after hold begins, settling with
+    `tau`. out holds the sampled att plus `ratio` times its move since the sampling edge."""
+    t = np.linspace(0.0, periods * make_cases.PERIOD, periods * 2000 + 1)
+    phim = np.array([make_cases._phim(x) for x in t])
+    hold_at = make_cases.TRACK + make_cases.EDGE / 2
+    att = np.full_like(t, first)
+    level, target = first, second
+    for k in moves:
+        t_move = k * make_cases.PERIOD + hold_at + at
+        later = t >= t_move
+        att[later] = target + (level - target) * np.exp(-(t[later] - t_move) / tau)
+        level, target = target, level
+    k = np.minimum((t // make_cases.PERIOD).astype(int), periods - 1)
+    edges = np.interp(np.arange(periods) * make_cases.PERIOD + hold_at, t, att)
+    sampled = edges[k]
+    out = sampled + ratio * (att - sampled)
+    return t, phim, att, out
+
+
+def feedthrough_starts(t, phim):
+    return [s for s in measure.hold_starts(t, phim, 1.8) if s + measure.ADC_DELAY < t[-1]]
+
+
+@pytest.mark.parametrize("first,second", [(0.2, 0.6), (0.6, 0.2)])
+def test_feedthrough_known_answer_both_ways(first, second):
+    t, phim, att, out = feedthrough_wave(first, second, 0.004)
+    got = measure.feedthrough_db(t, att, out, feedthrough_starts(t, phim))
+    # 0.4 % of the move is -47.96 dB in both holds; a factor of 2 would move it by 6 dB
+    assert got == pytest.approx([20 * math.log10(0.004)] * 2, abs=0.01)
+
+
+def test_feedthrough_catches_factor_two_and_sign():
+    t, phim, att, out = feedthrough_wave(0.2, 0.6, 0.008)
+    twice = measure.feedthrough_db(t, att, out, feedthrough_starts(t, phim))
+    assert twice == pytest.approx([20 * math.log10(0.008)] * 2, abs=0.01)
+    t, phim, att, out = feedthrough_wave(0.2, 0.6, -0.004)
+    opposite = measure.feedthrough_db(t, att, out, feedthrough_starts(t, phim))
+    assert opposite == pytest.approx([20 * math.log10(0.004)] * 2, abs=0.01)
+
+
+def test_feedthrough_reads_the_adc_instant():
+    # att still moving at the ADC instant (tau 20 ns) gives a smaller move and the same ratio
+    t, phim, att, out = feedthrough_wave(0.2, 0.6, 0.004, tau=20e-9)
+    got = measure.feedthrough_db(t, att, out, feedthrough_starts(t, phim))
+    assert got == pytest.approx([20 * math.log10(0.004)] * 2, abs=0.01)
+
+
+def test_feedthrough_needs_a_clean_hold_before():
+    t, phim, att, out = feedthrough_wave(0.2, 0.6, 0.004, moves=(4, 5))
+    with pytest.raises(measure.MeasureError):
+        measure.feedthrough_db(t, att, out, feedthrough_starts(t, phim))
+
+
+def test_feedthrough_without_a_move_fails():
+    t, phim, att, out = feedthrough_wave(0.2, 0.6, 0.004, moves=())
+    with pytest.raises(measure.MeasureError):
+        measure.feedthrough_db(t, att, out, feedthrough_starts(t, phim))
+
+
+def test_feedthrough_post_counts_its_holds(tmp_path):
+    t, phim, att, out = feedthrough_wave(0.2, 0.6, 0.004)
+    rows = "\n".join(f"{a:.9e} {b:.6e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, phim, att, out))
+    (tmp_path / "feedthrough.txt").write_text("time phim att out\n" + rows + "\n")
+    rc, figures, err = run_post(tmp_path, "feedthrough", [], "--from", "300n", "--expect", "2")
+    assert rc == 0, err
+    assert figures["ft_db"] == pytest.approx([20 * math.log10(0.004)] * 2, abs=0.01)
+    rc, figures, err = run_post(tmp_path, "feedthrough", [], "--from", "300n", "--expect", "3")
+    assert rc != 0 and not figures
+    (tmp_path / "feedthrough.txt").write_text("time phim out\n" + rows.split("\n")[0] + "\n")
+    rc, figures, err = run_post(tmp_path, "feedthrough", [], "--from", "300n", "--expect", "2")
+    assert rc != 0 and not figures
+
+
 # ---- picking a worst -------------------------------------------------------------------
 
 @pytest.mark.parametrize("values,key,expect", [

@@ -185,7 +185,7 @@ def test_sweep_stimulus_reads_the_pedestal_deck():
     points, timing, stop_ns = model.sweep_stimulus(2950.0)
     share = 2950.0 / 3000.0
     assert points[0] == pytest.approx((0.0, 0.4 * share))
-    assert points[-1] == pytest.approx((1856.0, 1.2 * share))
+    assert points[-1] == pytest.approx((1906.0, 1.2 * share))
     assert timing == pytest.approx({"rise_ns": 0.25, "high_ns": 50.0, "period_ns": 100.0})
     assert stop_ns == pytest.approx(2100.0)
 

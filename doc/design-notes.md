@@ -213,6 +213,14 @@ ls_clkgen and ls_clkdrv, so that its residue is the chain's. The larger C1 and C
 attenuator's time constant to 5.26 ns at ss_hot, over its 5 ns target (signoff/pending); settle
 still meets its row with 0.037 mV (run 5).
 
+**Half of the pedestal bench's holds read about 0.2 mV high at tt.** (pedestal, review B3)
+Cause: the rail changed 5 ns into every second hold, so those holds carried the att-to-hold
+feedthrough of the open switch (0.40 % of att's move, -48 dB) on top of the pedestal.
+Fix: the rail changes 5 ns into a track, and every hold is clean: -0.566 to -0.209 mV at tt
+(development run of `signoff sim signoff/letsample.toml pedestal --corner tt`, before the switch
+was redrawn). The feedthrough bench measures the moving hold on its own: -47.97 dB up and
+-47.98 dB down at tt in the same development run, against the stretch row's -52 dB.
+
 ## ls_holdcap
 
 The figures in this section are from the extracted layout of layout/ls_holdcap.tcl: the wiring
