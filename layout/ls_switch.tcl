@@ -1,169 +1,208 @@
 # ls_switch layout
 
-# Two mirrored rows of nine 10 um fingers (M main, D dummy). Each row reads M D M M D M M D M, so
-# the main's and the dummy's centroids both sit at the array's centre. Every finger is its own
-# diffusion island of the kit's drawn size, so its junctions equal the schematic's ad/as.
-set pattern {M D M M D M M D M}
-set flipped {0 0 1 0 0 1 0 0 1}
-set pitch 1.0
-set half_gap 1.2
+# One row of 18 fingers on shared diffusion (M main, D dummy). Each main finger has an att strip on
+# one side and a hold strip on the other, and each hold strip is shared by a main and a dummy
+# finger: att | M | hold | D | hold | M | att | M | hold | D ... The row is symmetric about its
+# centre, so the main's and the dummy's centroids coincide.
+set pattern {M D M M D M M D M M D M M D M M D M}
 set w 10
 set l 0.15
 
+# Offsets inside the device are those of the kit's generator for nf > 1 at these sizes, with the
+# device's lower left at the origin: gate k at gate0 + k pitch, strip j (a source or drain) at
+# strip0 + j pitch, diffusion from diff_y0 to diff_y1. The generator contacts even fingers' gates
+# below the row and odd fingers' gates above it, each pad 0.29 um of metal 1 wide.
+set pitch 0.48
+set gate0 0.385
+set strip0 0.145
+set diff_y0 0.44
+set diff_y1 10.44
+set diff_x1 8.93
+set pad_bottom {0.05 0.28}
+set pad_top {10.6 10.83}
+
+# Gate lines (metal 2), their straps at the west edge, hold trunk, att bar
+# phi_m's line lies over the upper pad row, so that no phi_m stub runs beside the att exits: phi_m
+# couples to att while the switch is still closing, and that charge reaches hold. Magic's fringe
+# capacitance reaches 8 um, where every hold strip sees twice as many main as dummy fingers;
+# phi_d's line over the lower pad row, next to hold's metal, makes up for that, and the trunk's
+# height trims the balance (about 1 % for 0.2 um). The other phase's pads reach their line by
+# stubs, and phi_m's strap is on metal 3 across phi_d's lines.
+set phid_bottom {-0.08 0.32}
+set phim_bottom {-0.7 -0.3}
+set phim_top {10.7 11.1}
+set phid_top {11.4 11.8}
+set phim_strap {-0.9 -0.5}
+set phid_strap {-2.0 -1.6}
+set hold_trunk {1.8 2.2}
+set att_bar {12.1 12.5}
+set ring {-2.4 -2.4 11.6 13.3}
+
 proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
 }
 
-# Mains are mirrored where needed so that neighbouring strips are on one net.
-proc strip_nets {kind flip} {
-    if {$kind eq "D"} {return {hold hold}}
-    if {$flip} {return {hold att}}
-    return {att hold}
+proc gate_x {k} {
+    global gate0 pitch
+    return [expr {$gate0 + $k * $pitch}]
+}
+
+proc strip_x {j} {
+    global strip0 pitch
+    return [expr {$strip0 + $j * $pitch}]
+}
+
+# Give each strip its net: a dummy has hold on both sides, a main att on one side and hold on the
+# other
+proc strip_nets {pattern} {
+    foreach first {att hold} {
+        set nets [list $first]
+        set ok 1
+        foreach kind $pattern {
+            set last [lindex $nets end]
+            if {$kind eq "D"} {
+                if {$last ne "hold"} {
+                    set ok 0
+                    break
+                }
+                lappend nets hold
+            } else {
+                lappend nets [expr {$last eq "att" ? "hold" : "att"}]
+            }
+        }
+        if {$ok} {return $nets}
+    }
+    error "ls_switch: no strip nets fit the pattern $pattern"
 }
 
 # Start from the empty cell, never from a ls_switch.mag left in this folder by an earlier run
 cellname rename (UNNAMED) ls_switch
 snap internal
+set nets [strip_nets $pattern]
+set last [expr {[llength $pattern] - 1}]
 
-# Place the fingers, gate contacts facing the channel between the rows. Metal 1 covers only the
-# outer half of each att strip and the inner half of each hold strip, so that att and hold metal
-# never face each other across a gate. This halves a finger's own att-hold coupling (0.81 against
-# 1.65 fF in Magic's extraction), which carries any move of att in hold onto the hold node, and
-# costs about 5 Ohm in series through local interconnect, nearly the same at every input.
-puts "ls_switch: placing 12 main and 6 dummy fingers"
-set main 0
-set dummy 0
-for {set k 0} {$k < 9} {incr k} {
-    set kind [lindex $pattern $k]
-    set x [expr {$k * $pitch - 0.365}]
-    foreach row {top bottom} {
-        if {$kind eq "M"} {
-            set name MM[incr main]
-        } else {
-            set name MD[incr dummy]
-        }
-        if {$row eq "top"} {
-            set y $half_gap
-            set gates {topc 0 botc 1}
-            set inner +50
-            set outer -50
-        } else {
-            set y [expr {-$half_gap - 10.57}]
-            set gates {topc 1 botc 0}
-            set inner -50
-            set outer +50
-        }
-        if {$kind eq "M"} {
-            set straps [list viadrn $outer viasrc $inner]
-        } else {
-            set straps [list viadrn $inner viasrc $inner]
-        }
-        box ${x}um ${y}um ${x}um ${y}um
-        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 0 {*}$gates {*}$straps
-        if {[lindex $flipped $k]} {
-            select cell $name
-            sideways
-            select clear
-        }
-    }
-}
-puts "ls_switch: [llength [cellname list childinst ls_switch]] fingers placed"
+# Place the row. The strips get no metal from the generator: att and hold each take one half.
+puts "ls_switch: placing [llength $pattern] fingers on shared diffusion"
+box 0um 0um 0um 0um
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 MSW w $w l $l nf [llength $pattern] guard 0 \
+    viasrc 0 viadrn 0
 
-# Put dummy poly at the finger pitch beyond each row end, so that the outer fingers see the same
-# poly neighbours as the inner ones, and tie it to the ring
-foreach x {-1.0 9.0} {
-    foreach sign {1 -1} {
-        set ya [expr {$sign > 0 ? 1.51 : -12.6}]
-        set yb [expr {$sign > 0 ? 12.6 : -1.51}]
-        rect poly [expr {$x - 0.075}] $ya [expr {$x + 0.075}] $yb
-        set yc [expr {$sign * 12.4}]
-        rect poly [expr {$x - 0.165}] [expr {$yc - 0.165}] [expr {$x + 0.165}] [expr {$yc + 0.165}]
-        rect pc [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-        set yd [expr {$yc - $sign * 0.165}]
-        rect li [expr {$x - 0.085}] [expr {min($yd, $sign * 13.5)}] [expr {$x + 0.085}] [expr {max($yd, $sign * 13.5)}]
-    }
-}
-
-# Tie each column's two gates together down the channel
-for {set k 0} {$k < 9} {incr k} {
-    set x [expr {$k * $pitch}]
-    rect m1 [expr {$x - 0.145}] -1.48 [expr {$x + 0.145}] 1.48
-    if {[lindex $pattern $k] eq "M"} {
-        rect via1 [expr {$x - 0.13}] 0.4 [expr {$x + 0.13}] 0.9
+# Strap each strip on its own half. Metal 1 covers the upper half of every att strip and the lower
+# half of every hold strip, so that att and hold metal never face each other across a gate; a
+# main finger's own att-hold coupling is then only the local interconnect's.
+set mid [expr {($diff_y0 + $diff_y1) / 2.0}]
+for {set j 0} {$j <= [llength $pattern]} {incr j} {
+    set x [strip_x $j]
+    if {[lindex $nets $j] eq "hold"} {
+        set y1 $diff_y0
+        set y2 [expr {$mid - 0.2}]
     } else {
-        rect via1 [expr {$x - 0.13}] -0.9 [expr {$x + 0.13}] -0.4
+        set y1 [expr {$mid + 0.2}]
+        set y2 $diff_y1
     }
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
 }
 
-# Run phi_m and phi_d side by side from the left edge, equal in width and length
-rect m2 -4.8 0.25 8.3 1.05
-rect m2 -4.8 -1.05 8.3 -0.25
+# Drop every hold strip onto the trunk
+lassign $hold_trunk t1 t2
+for {set j 0} {$j <= [llength $pattern]} {incr j} {
+    if {[lindex $nets $j] ne "hold"} continue
+    set x [strip_x $j]
+    rect m1 [expr {$x - 0.13}] [expr {$t1 + 0.04}] [expr {$x + 0.13}] [expr {$t2 - 0.04}]
+    rect via1 [expr {$x - 0.13}] [expr {$t1 + 0.07}] [expr {$x + 0.13}] [expr {$t2 - 0.07}]
+}
+rect m2 [expr {[strip_x [lsearch $nets hold]] - 0.2}] $t1 10.6 $t2
 
-# Collect the strips. att strips run out on metal 1 to a bar beyond each row's outer end, and hold
-# strips drop onto a narrow metal 2 bus next to the channel, which is the only place where att and
-# hold metal cross.
-for {set k 0} {$k < 9} {incr k} {
-    set nets [strip_nets [lindex $pattern $k] [lindex $flipped $k]]
-    foreach net $nets dx {-0.22 0.22} {
-        set x [expr {$k * $pitch + $dx}]
-        foreach sign {1 -1} {
-            if {$net eq "hold"} {
-                set ya [expr {$sign > 0 ? 2.0 : -2.8}]
-                set yb [expr {$sign > 0 ? 2.8 : -2.0}]
-                rect m1 [expr {$x - 0.13}] [expr {$ya - 0.03}] [expr {$x + 0.13}] [expr {$yb + 0.03}]
-                rect via1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
-            } else {
-                rect m1 [expr {$x - 0.115}] [expr {$sign * 11.4}] [expr {$x + 0.115}] [expr {$sign * 12.3}]
-            }
+# Take every att strip up past the gate pads to the att bar. Beside a pad the exit steps to the
+# side of the strip away from it.
+lassign $att_bar a1 a2
+for {set j 0} {$j <= [llength $pattern]} {incr j} {
+    if {[lindex $nets $j] ne "att"} continue
+    set x [strip_x $j]
+    if {$j > 0 && ($j - 1) % 2 == 1} {
+        set x1 [expr {$x + 0.045}]
+    } elseif {$j <= $last && $j % 2 == 1} {
+        set x1 [expr {$x - 0.185}]
+    } else {
+        set x1 [expr {$x - 0.07}]
+    }
+    rect m1 $x1 [expr {$diff_y1 - 0.14}] [expr {$x1 + 0.14}] $a2
+}
+rect m1 [strip_x 0] $a1 [expr {[strip_x [llength $pattern]] + 0.185}] $a2
+
+# Tie each gate pad to its own line
+foreach {side pad phim phid} [list bottom $pad_bottom $phim_bottom $phid_bottom \
+                                   top $pad_top $phim_top $phid_top] {
+    for {set k 0} {$k <= $last} {incr k} {
+        if {($k % 2 == 0) != ($side eq "bottom")} continue
+        set x [gate_x $k]
+        if {[lindex $pattern $k] eq "M"} {
+            lassign $phim y1 y2
+        } else {
+            lassign $phid y1 y2
         }
-    }
-}
-foreach sign {1 -1} {
-    rect m2 -2.0 [expr {$sign * 1.9}] 10.0 [expr {$sign * 2.9}]
-    rect m1 -3.95 [expr {$sign * 12.0}] 11.95 [expr {$sign * 12.6}]
-}
-
-# Join the two rows at both ends on metal 3, hold inside att
-foreach x1 {-2.0 9.2} {
-    rect m3 $x1 -2.9 [expr {$x1 + 0.8}] 2.9
-    foreach sign {1 -1} {
-        rect via2 [expr {$x1 + 0.15}] [expr {$sign * 2.05}] [expr {$x1 + 0.65}] [expr {$sign * 2.75}]
-    }
-}
-foreach x1 {-3.95 11.15} {
-    rect m3 $x1 -12.6 [expr {$x1 + 0.8}] 12.6
-    foreach sign {1 -1} {
-        rect m2 $x1 [expr {$sign * 12.0}] [expr {$x1 + 0.8}] [expr {$sign * 12.6}]
-        rect via1 [expr {$x1 + 0.15}] [expr {$sign * 12.15}] [expr {$x1 + 0.65}] [expr {$sign * 12.45}]
-        rect via2 [expr {$x1 + 0.15}] [expr {$sign * 12.15}] [expr {$x1 + 0.65}] [expr {$sign * 12.45}]
+        set v1 [expr {$y1 + 0.07}]
+        set v2 [expr {$y2 - 0.07}]
+        if {$side eq "bottom"} {
+            rect m1 [expr {$x - 0.145}] [expr {min($v1 - 0.03, [lindex $pad 0])}] \
+                [expr {$x + 0.145}] [lindex $pad 1]
+        } else {
+            rect m1 [expr {$x - 0.145}] [lindex $pad 0] \
+                [expr {$x + 0.145}] [expr {max($v2 + 0.03, [lindex $pad 1])}]
+        }
+        rect via1 [expr {$x - 0.13}] $v1 [expr {$x + 0.13}] $v2
     }
 }
 
-# Ring the array with a substrate tie
+# Run the gate lines from their straps
+set east [expr {[gate_x $last] + 0.2}]
+foreach line [list $phim_bottom $phim_top] {
+    lassign $line y1 y2
+    rect m2 [lindex $phim_strap 0] $y1 $east $y2
+    rect via2 [expr {[lindex $phim_strap 0] + 0.05}] [expr {$y1 + 0.05}] \
+        [expr {[lindex $phim_strap 1] - 0.05}] [expr {$y2 - 0.05}]
+}
+foreach line [list $phid_bottom $phid_top] {
+    rect m2 [lindex $phid_strap 0] [lindex $line 0] $east [lindex $line 1]
+}
+rect m3 [lindex $phim_strap 0] [lindex $phim_bottom 0] [lindex $phim_strap 1] [lindex $phim_top 1]
+rect m2 [lindex $phid_strap 0] [lindex $phid_bottom 0] [lindex $phid_strap 1] [lindex $phid_top 1]
+
+# Put dummy poly beyond each end of the row at the poly-to-diffusion spacing, so that the end
+# fingers see poly on both sides as the inner ones do, and tie it to the ring below
+foreach x [list -0.15 [expr {$diff_x1 + 0.15}]] {
+    rect poly [expr {$x - 0.075}] -1.2 [expr {$x + 0.075}] [expr {$diff_y1 + 0.13}]
+    rect poly [expr {$x - 0.165}] -1.365 [expr {$x + 0.165}] -1.035
+    rect pc [expr {$x - 0.085}] -1.285 [expr {$x + 0.085}] -1.115
+    rect li [expr {$x - 0.085}] [lindex $ring 1] [expr {$x + 0.085}] -1.035
+}
+
+# Ring the cell with a substrate tie
 puts "ls_switch: drawing the substrate tie ring"
+lassign $ring rx1 ry1 rx2 ry2
 foreach layer {psd li m1} {
-    rect $layer -4.8 -13.8 12.8 -13.2
-    rect $layer -4.8 13.2 12.8 13.8
-    rect $layer -4.8 -13.2 -4.2 13.2
-    rect $layer 12.2 -13.2 12.8 13.2
+    rect $layer $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]
+    rect $layer $rx1 [expr {$ry2 - 0.6}] $rx2 $ry2
+    rect $layer $rx1 $ry1 [expr {$rx1 + 0.6}] $ry2
+    rect $layer [expr {$rx2 - 0.6}] $ry1 $rx2 $ry2
 }
 foreach layer {psc mcon} {
-    rect $layer -4.585 -13.0 -4.415 13.0
-    rect $layer 12.415 -13.0 12.585 13.0
-    rect $layer -4.2 13.415 12.2 13.585
-    rect $layer -4.2 -13.585 12.2 -13.415
+    rect $layer [expr {$rx1 + 0.215}] [expr {$ry1 + 0.8}] [expr {$rx1 + 0.385}] [expr {$ry2 - 0.8}]
+    rect $layer [expr {$rx2 - 0.385}] [expr {$ry1 + 0.8}] [expr {$rx2 - 0.215}] [expr {$ry2 - 0.8}]
+    rect $layer [expr {$rx1 + 0.8}] [expr {$ry1 + 0.215}] [expr {$rx2 - 0.8}] [expr {$ry1 + 0.385}]
+    rect $layer [expr {$rx1 + 0.8}] [expr {$ry2 - 0.385}] [expr {$rx2 - 0.8}] [expr {$ry2 - 0.215}]
 }
 
 # Label the ports
-foreach {name layer x1 y1 x2 y2} {
-    att   m3 -3.95 -0.4 -3.15 0.4
-    hold  m3 9.2 -0.4 10.0 0.4
-    phi_m m2 -4.8 0.25 -4.2 1.05
-    phi_d m2 -4.8 -1.05 -4.2 -0.25
-    vss   m1 -4.8 -13.8 12.8 -13.2
-} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+foreach {name layer x1 y1 x2 y2} [list \
+    att   m1 [strip_x 0] $a1 [expr {[strip_x 0] + 0.6}] $a2 \
+    hold  m2 10.0 $t1 10.6 $t2 \
+    phi_m m3 [lindex $phim_strap 0] 6.0 [lindex $phim_strap 1] 6.6 \
+    phi_d m2 [lindex $phid_strap 0] 4.0 [lindex $phid_strap 1] 4.6 \
+    vss   m1 $rx1 $ry1 $rx2 [expr {$ry1 + 0.6}]] {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     label $name c $layer
     port make
 }
@@ -178,7 +217,7 @@ save ls_switch
 gds write ls_switch
 puts "ls_switch: wrote ls_switch.gds"
 
-# Report Magic's full rules on a flat copy, where the generator cells' lone gate pads are covered
+# Report Magic's full rules on a flat copy
 flatten ls_switch_flat
 load ls_switch_flat
 select top cell

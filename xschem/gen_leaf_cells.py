@@ -23,6 +23,12 @@ SW_W = 10.0          # um, every finger of the main switch and of the dummy
 SW_L = 0.15
 SW_MAIN_N = 12       # main fingers: 120 um
 SW_DUMMY_N = SW_MAIN_N // 2
+# The layout shares diffusion: att | M | hold | D | hold | M | att ... in one row, at the kit
+# generator's finger pitch (0.48 um). A strip between two gates is 0.33 um wide and split evenly
+# between its two fingers; the strip at each end of the row is 0.31 um and belongs to one main
+# finger (MM1 and MM12 here). Perimeters include the gate edge, as Magic counts them.
+SW_STRIP = 0.33
+SW_STRIP_END = 0.31
 
 CH_UNIT = 11.03      # um, square hold-cap unit, 250 fF
 CH_N = 8
@@ -79,9 +85,9 @@ def lab(x, y, net, name, left=False):
     return "C {devices/lab_pin.sym} %g %g 0 %d {name=%s lab=%s}\n" % (x, y, 0 if left else 1, name, net)
 
 
-def nfet(name, x, y, w, l, d, g, s, b, note, nf=1):
+def nfet(name, x, y, w, l, d, g, s, b, note, nf=1, areas=FET_AREAS):
     out = ("C {sky130_fd_pr/nfet_01v8.sym} %g %g 0 0 {name=%s\nW=%g\nL=%g\nnf=%d\nmult=1\n%s\n"
-           "model=nfet_01v8\nspiceprefix=X\n}\n" % (x, y, name, w, l, nf, FET_AREAS))
+           "model=nfet_01v8\nspiceprefix=X\n}\n" % (x, y, name, w, l, nf, areas))
     out += lab(x + 20, y - 30, d, "l" + name + "d")
     out += lab(x - 20, y, g, "l" + name + "g", left=True)
     out += lab(x + 20, y + 30, s, "l" + name + "s")
@@ -121,6 +127,18 @@ def res(name, x, y, w, l, p, m, b, note):
 
 
 GEN = "Typed out by gen_leaf_cells.py beside it: edit the sizes there."
+
+
+def strip(width, shares):
+    """Area (um2) and perimeter (um) of a finger's share of one source or drain strip."""
+    return width * SW_W / shares, 2 * (SW_W + width) / shares
+
+
+def drawn_areas(drain, source):
+    ad, pd = drain
+    as_, ps = source
+    return ("ad=%.4g pd=%.4g as=%.4g ps=%.4g\nnrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0"
+            % (ad, pd, as_, ps))
 
 
 def holdcap():
@@ -241,23 +259,32 @@ def switch():
               "gate phi_m, body vss. The width is set by dRon over 0.2 to 0.6 V at ss_cold (1.62 V, -20 C,\n"
               "Ron about 9 Ohm at 0.2 V and 28 Ohm at 0.6 V): dRon goes as 1/W, and 120 um gives 19 Ohm,\n"
               "under the 20 Ohm that THD allows. Standard Vt: off, it never sees Vgs above -0.2 V (the\n"
-              "range starts at 0.2 V); its junctions leak about 0.5 nA from hold at ff_hot (blk_leak\n"
-              "with a capacitor for the buffer); with the buffer on hold the net is under 0.2 nA.\n"
+              "range starts at 0.2 V). With the buffer on hold, the hold node's net leakage at ff_hot\n"
+              "and 105 C is 0.14 nA with these junction areas (blk_leak).\n"
               "Dummy Md: %d fingers of the same width (half the main's), drain and source both on hold,\n"
               "gate phi_d, which rises 0.3 to 2 ns after phi_m falls. The main switch turns off in the\n"
               "slow regime, and with equal capacitance on its two sides its channel charge splits in\n"
               "half; the dummy's channel (half the main's) and its two overlaps (one main overlap) take\n"
               "back the half that reaches hold and the main's gate feedthrough.\n"
-              "Each finger is its own instance so that mismatch draws differ.\n%s"
-              % (SW_MAIN_N, SW_W, SW_L, SW_MAIN_N * SW_W, SW_DUMMY_N, GEN), 0, -640, 0.3)
+              "Each finger is its own instance so that mismatch draws differ. Junction areas are the\n"
+              "layout's: one row on shared diffusion, att | M | hold | D | hold | M | att ..., so each\n"
+              "hold strip (%.2f um) is shared by a main and a dummy finger: %.1f um2 on hold in all.\n%s"
+              % (SW_MAIN_N, SW_W, SW_L, SW_MAIN_N * SW_W, SW_DUMMY_N, SW_STRIP,
+                 2 * SW_MAIN_N * strip(SW_STRIP, 2)[0], GEN), 0, -680, 0.3)
     s += pin("iopin", -360, "att", 1) + pin("iopin", -330, "hold", 2) + pin("ipin", -300, "phi_m", 3)
     s += pin("ipin", -270, "phi_d", 4) + pin("iopin", -240, "vss", 5)
+    shared = strip(SW_STRIP, 2)
     for i in range(SW_MAIN_N):
+        end = i in (0, SW_MAIN_N - 1)
+        att_side = strip(SW_STRIP_END, 1) if end else shared
         s += nfet("MM%d" % (i + 1), 200 + 200 * i, -60, SW_W, SW_L, "att", "phi_m", "hold", "vss",
-                  "MM%d: main finger %d of %d,\nW = %g, L = %g (least charge\nfor its Ron)" % (i + 1, i + 1, SW_MAIN_N, SW_W, SW_L))
+                  "MM%d: main finger %d of %d,\nW = %g, L = %g (least charge\nfor its Ron)%s"
+                  % (i + 1, i + 1, SW_MAIN_N, SW_W, SW_L, ", at a row end" if end else ""),
+                  areas=drawn_areas(att_side, shared))
     for i in range(SW_DUMMY_N):
         s += nfet("MD%d" % (i + 1), 200 + 200 * i, 240, SW_W, SW_L, "hold", "phi_d", "hold", "vss",
-                  "MD%d: dummy finger %d of %d,\nW = %g, L = %g, S = D = hold\n(half the main's charge)" % (i + 1, i + 1, SW_DUMMY_N, SW_W, SW_L))
+                  "MD%d: dummy finger %d of %d,\nW = %g, L = %g, S = D = hold\n(half the main's charge)" % (i + 1, i + 1, SW_DUMMY_N, SW_W, SW_L),
+                  areas=drawn_areas(shared, shared))
     s += text("No estimated wire loads: the cell is drawn (layout/ls_switch.tcl), and its extracted\n"
               "netlist carries the wiring capacitance.", 1200, 140, 0.2)
     return s

@@ -9,15 +9,17 @@ Main M: 12 fingers of nfet_01v8, W = 10 um, L = 0.15 (120 um), drain att, source
 gate phi_m, body vss. The width is set by dRon over 0.2 to 0.6 V at ss_cold (1.62 V, -20 C,
 Ron about 9 Ohm at 0.2 V and 28 Ohm at 0.6 V): dRon goes as 1/W, and 120 um gives 19 Ohm,
 under the 20 Ohm that THD allows. Standard Vt: off, it never sees Vgs above -0.2 V (the
-range starts at 0.2 V); its junctions leak about 0.5 nA from hold at ff_hot (blk_leak
-with a capacitor for the buffer); with the buffer on hold the net is under 0.2 nA.
+range starts at 0.2 V). With the buffer on hold, the hold node's net leakage at ff_hot
+and 105 C is 0.14 nA with these junction areas (blk_leak).
 Dummy Md: 6 fingers of the same width (half the main's), drain and source both on hold,
 gate phi_d, which rises 0.3 to 2 ns after phi_m falls. The main switch turns off in the
 slow regime, and with equal capacitance on its two sides its channel charge splits in
 half; the dummy's channel (half the main's) and its two overlaps (one main overlap) take
 back the half that reaches hold and the main's gate feedthrough.
-Each finger is its own instance so that mismatch draws differ.
-Typed out by gen_leaf_cells.py beside it: edit the sizes there.} 0 -640 0 0 0.3 0.3 {}
+Each finger is its own instance so that mismatch draws differ. Junction areas are the
+layout's: one row on shared diffusion, att | M | hold | D | hold | M | att ..., so each
+hold strip (0.33 um) is shared by a main and a dummy finger: 39.6 um2 on hold in all.
+Typed out by gen_leaf_cells.py beside it: edit the sizes there.} 0 -680 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 0 -360 0 0 {name=p1 lab=att}
 C {devices/iopin.sym} 0 -330 0 0 {name=p2 lab=hold}
 C {devices/ipin.sym} 0 -300 0 0 {name=p3 lab=phi_m}
@@ -28,10 +30,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=3.1 pd=20.62 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -43,16 +42,13 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=lMM1s lab=hold}
 C {devices/lab_pin.sym} 220 -60 0 1 {name=lMM1b lab=vss}
 T {MM1: main finger 1 of 12,
 W = 10, L = 0.15 (least charge
-for its Ron)} 140 -10 0 0 0.15 0.15 {}
+for its Ron), at a row end} 140 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MM2
 W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -70,10 +66,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -91,10 +84,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -112,10 +102,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -133,10 +120,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -154,10 +138,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -175,10 +156,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -196,10 +174,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -217,10 +192,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -238,10 +210,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -259,10 +228,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=3.1 pd=20.62 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -274,16 +240,13 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=lMM12s lab=hold}
 C {devices/lab_pin.sym} 2420 -60 0 1 {name=lMM12b lab=vss}
 T {MM12: main finger 12 of 12,
 W = 10, L = 0.15 (least charge
-for its Ron)} 2340 -10 0 0 0.15 0.15 {}
+for its Ron), at a row end} 2340 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 240 0 0 {name=MD1
 W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -301,10 +264,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -322,10 +282,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -343,10 +300,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -364,10 +318,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -385,10 +336,7 @@ W=10
 L=0.15
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+ad=1.65 pd=10.33 as=1.65 ps=10.33
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
