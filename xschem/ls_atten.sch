@@ -13,20 +13,20 @@ alternately R1, R2 (RA1 RB1 RA2 RB2 ...). W L = 506 um2 a resistor. The ratio si
 contact head (about 59 Ohm, 6.3 % um^0.5 / sqrt(W)) adds to it; hence few, long
 segments in parallel strings (four short ones in series would give 0.19 %).
 Rail current at 1.2 V: 453 uA at nominal, 497 uA at ff_hot (res low), under 0.5 mA.
-C1 across R1 and C2 across R2, 5 cap_mim_m3_1 units each, C1 = C2 = 1.54 pF, so the
+C1 across R1 and C2 across R2, 5 cap_mim_m3_1 units each, C1 = C2 = 1.58 pF, so the
 divider is flat (R1 C1 = R2 C2): a rail step during hold moves att by half of it, and
 att never goes below 0. The main switch's channel charge divides evenly at turn-off when
 the two sides look alike over its edge (about 0.1 ns): C1 + C2 + att parasitics match
 CH + the buffer's input (0.6 to 0.7 pF, its pair's gate to n-well) + hold parasitics,
 about 2.8 pF a side. Four units a side (1.14 pF) would leave the hold side larger with
 the buffer on it (pedestal about -3 mV at 0.2 V in at ff_hot); five units match it, and
-they are 6 % larger than the match so that the residue stays inside 1.5 mV at ff_hot.
+they are 8 % larger than the match so that the residue stays inside 1.5 mV at ff_hot.
 C0, 16 units (4.4 pF) from rail to vss, holds the rail pin still over that edge. Without
 it C1 reaches ground only through the rail's source impedance, so behind 50 Ohm it counts
 only in part (residue near -2.8 mV at 0.2 V in), while a C1 = C2 sized for 50 Ohm would
 overshoot from a stiff rail (+3.5 mV). C0 and 50 Ohm make a 0.25 ns pole.
 Track-start settling with CH: tau = (R1 || R2)(C1 + C2 + CH) = 3.6 ns at nominal by hand,
-without the buffer's input; blk_switch measures up to 4.97 ns at ss_hot (res and cap
+without the buffer's input; blk_switch measures up to 4.91 ns at ss_hot (res and cap
 high), against the 5 ns target. R and C1 = C2 are set together: a smaller R would raise
 the rail current past 0.5 mA at ff_hot, and a larger C1 = C2 tau past 5 ns.
 All MIM top plates face att (C1, C2) or the rail (C0); C1's bottom plate (with its
@@ -131,56 +131,56 @@ C {devices/lab_pin.sym} 1320 -70 0 1 {name=lRB4m lab=foot}
 C {devices/lab_pin.sym} 1300 -100 0 0 {name=lRB4b lab=vss}
 T {RB4: R2, string 2,
 segment 2; 5.73 x 22.08 um} 1280 -50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CA1 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=CA1 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 1 {name=lCA1t lab=att}
 C {devices/lab_pin.sym} 200 230 0 1 {name=lCA1b lab=rail}
-T {CA1: C1 unit, 12.27 x 12.27 um,
-309 fF, bottom on rail} 160 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=CB1 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CA1: C1 unit, 12.40 x 12.40 um,
+315 fF, bottom on rail} 160 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=CB1 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 360 170 0 1 {name=lCB1t lab=att}
 C {devices/lab_pin.sym} 360 230 0 1 {name=lCB1b lab=vss}
-T {CB1: C2 unit, 12.27 x 12.27 um,
-309 fF, bottom on vss} 320 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CA2 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CB1: C2 unit, 12.40 x 12.40 um,
+315 fF, bottom on vss} 320 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 200 0 0 {name=CA2 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 1 {name=lCA2t lab=att}
 C {devices/lab_pin.sym} 520 230 0 1 {name=lCA2b lab=rail}
-T {CA2: C1 unit, 12.27 x 12.27 um,
-309 fF, bottom on rail} 480 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 200 0 0 {name=CB2 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CA2: C1 unit, 12.40 x 12.40 um,
+315 fF, bottom on rail} 480 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 200 0 0 {name=CB2 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 170 0 1 {name=lCB2t lab=att}
 C {devices/lab_pin.sym} 680 230 0 1 {name=lCB2b lab=vss}
-T {CB2: C2 unit, 12.27 x 12.27 um,
-309 fF, bottom on vss} 640 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=CA3 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CB2: C2 unit, 12.40 x 12.40 um,
+315 fF, bottom on vss} 640 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 200 0 0 {name=CA3 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 170 0 1 {name=lCA3t lab=att}
 C {devices/lab_pin.sym} 840 230 0 1 {name=lCA3b lab=rail}
-T {CA3: C1 unit, 12.27 x 12.27 um,
-309 fF, bottom on rail} 800 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CB3 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CA3: C1 unit, 12.40 x 12.40 um,
+315 fF, bottom on rail} 800 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CB3 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=lCB3t lab=att}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=lCB3b lab=vss}
-T {CB3: C2 unit, 12.27 x 12.27 um,
-309 fF, bottom on vss} 960 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=CA4 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CB3: C2 unit, 12.40 x 12.40 um,
+315 fF, bottom on vss} 960 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=CA4 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 170 0 1 {name=lCA4t lab=att}
 C {devices/lab_pin.sym} 1160 230 0 1 {name=lCA4b lab=rail}
-T {CA4: C1 unit, 12.27 x 12.27 um,
-309 fF, bottom on rail} 1120 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 200 0 0 {name=CB4 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CA4: C1 unit, 12.40 x 12.40 um,
+315 fF, bottom on rail} 1120 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 200 0 0 {name=CB4 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 170 0 1 {name=lCB4t lab=att}
 C {devices/lab_pin.sym} 1320 230 0 1 {name=lCB4b lab=vss}
-T {CB4: C2 unit, 12.27 x 12.27 um,
-309 fF, bottom on vss} 1280 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 200 0 0 {name=CA5 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CB4: C2 unit, 12.40 x 12.40 um,
+315 fF, bottom on vss} 1280 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 200 0 0 {name=CA5 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 170 0 1 {name=lCA5t lab=att}
 C {devices/lab_pin.sym} 1480 230 0 1 {name=lCA5b lab=rail}
-T {CA5: C1 unit, 12.27 x 12.27 um,
-309 fF, bottom on rail} 1440 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=CB5 model=cap_mim_m3_1 W=12.27 L=12.27 MF=1 spiceprefix=X}
+T {CA5: C1 unit, 12.40 x 12.40 um,
+315 fF, bottom on rail} 1440 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=CB5 model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1640 170 0 1 {name=lCB5t lab=att}
 C {devices/lab_pin.sym} 1640 230 0 1 {name=lCB5b lab=vss}
-T {CB5: C2 unit, 12.27 x 12.27 um,
-309 fF, bottom on vss} 1600 250 0 0 0.15 0.15 {}
+T {CB5: C2 unit, 12.40 x 12.40 um,
+315 fF, bottom on vss} 1600 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 480 0 0 {name=CR1 model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 450 0 1 {name=lCR1t lab=rail}
 C {devices/lab_pin.sym} 200 510 0 1 {name=lCR1b lab=vss}
