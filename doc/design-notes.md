@@ -77,6 +77,87 @@ contacts that tie the end poly to the ring had local interconnect on one side on
 Fix: metal 1 is widened to 0.26 um around each via, and the local interconnect covers each poly
 contact with 0.08 um to spare at both ends.
 
+**hold coupled more to phi_m (2.505 fF) than to phi_d (2.267 fF), and Magic put 121.8 um2 of
+junction on hold against 69.6 um2 drawn.** (signoff extract; blk_switch at ff_hot)
+Cause: the two mirrored rows of nine separate diffusion islands gave every dummy finger two hold
+strips of its own, and Magic merges the source and drain of a shorted dummy, so ext2spice wrote the
+whole node's area once more on one dummy. The hold bus of metal 2 crossed twice as many main as
+dummy gates, and nothing checked the centroid.
+Fix: the switch is redrawn as one row of 18 fingers on shared diffusion, M D M M D M M D M twice,
+with strips att | M | hold | D | hold | M | att ..., from one generator device (nf 18) whose strips
+get no metal from the generator. The row is symmetric about its centre, so the main's and the
+dummy's centroids coincide (0.000 um in both axes, `python3 -m letsample.layout_check`), and
+tests/test_switch_layout.py checks them from Magic's own extraction of the built GDS. Every hold
+strip is shared by a main and a dummy finger, so hold's drawn junction falls from 69.6 um2 and
+493.9 um to 39.6 um2 and 247.9 um (12 strips of 0.33 x 10 um), and att's from 34.8 to 22.7 um2.
+The schematic carries these areas, each shared strip split evenly between its two fingers.
+Metal 1 covers the upper half of each att strip and the lower half of each hold strip, as before:
+att to hold coupling is 9.34 fF, all of it the fingers' own, since att leaves upwards to a bar
+above the row and hold through a metal 2 trunk across the row's lower half, and the two never
+cross. sw_ron, `signoff run signoff/ls_switch.toml`: dRon 18.73 Ohm at ss_cold, 5.31 Ohm at tt,
+2.81 Ohm at ff_hot.
+
+**In the first drawing on shared diffusion, hold coupled to phi_m with 2.04 fF and to phi_d with
+1.43 fF.** (signoff extract)
+Cause: Magic's fringe capacitance reaches 8 um (sidehalo in the kit's extraction rules), and
+beyond its own two neighbours every hold strip sees twice as many main as dummy gates. Both gate
+lines of metal 2 ran below and above the row with phi_m's nearer to it. In a variant with the trunk
+left unconnected, Magic's extraction gave each hold strip alone about 155 aF to phi_m and 115 aF
+to phi_d.
+Fix: phi_d's lines moved nearer the row than phi_m's and phi_m's strap went to metal 3: 1.76 and
+1.80 fF. The later drawing (next note) keeps the balance with phi_d's line over the lower pad
+row, next to hold's metal, and the trunk 1.8 um above the diffusion's lower edge: 1.916 fF to
+phi_m and 1.911 fF to phi_d (0.3 %). Moving the trunk by 0.2 um moves the balance by about 1 %;
+the stubs from the pads to the lines do not move it.
+
+**With phi_m's stubs beside the att exits, the residue at ff_hot was -1.27 mV at 0.2 V in, and
+-1.69 mV with the hold side 10 % larger.** (blk_switch, development run `signoff sim
+signoff/letsample.toml blk_switch --corner tt,ff_hot,ss_hot`, extracted switch)
+Cause: att coupled to phi_m with 3.35 fF (1.83 fF in the two-row drawing), mostly from phi_m's
+stubs running beside the att exits above the row. phi_m kicks att while the switch is still
+closing, and that charge is shared with hold. The same run on the extracted netlist with only that
+capacitor set to 2.66 fF read -1.197 and -1.616 mV: about 0.11 mV a fF.
+Fix: phi_m's line runs over the upper pad row, so its pads need no stubs, and phi_d's over the
+lower one: 2.33 fF, residue -1.171 mV and -1.591 mV with the hold side 10 % larger (same run).
+
+**switch_residue_hold_side_10pct read -1.591 mV at ff_hot on the redrawn switch.** (blk_switch,
+the run above; bound +-1.5 mV)
+Cause: the hold side still takes more than half of the channel charge at 0.2 V in. The redraw
+removed capacitance from both sides, and tau at ss_hot fell from 4.97 ns (run 7) to 4.85 ns.
+Fix: C1 = C2 units of ls_atten from 12.27 to 12.40 um (315 fF, C1 = C2 = 1.58 pF), which spends
+part of that time constant. The same bench, run again after the change, reads on the extracted
+switch:
+
+| corner | residue_mv (0.2, 0.4, 0.6 V in) | residue_cplus_mv | residue_cminus_mv | tau_ns | i_rail_ua |
+|---|---|---|---|---|---|
+| tt | -0.269, -0.092, +0.034 | +0.105 to +0.126 | -0.593 to -0.033 | 3.64 to 3.70 | 444.6 |
+| ff_hot | -1.001, -0.588, -0.268 | -0.377 to -0.031 | -1.432 to -0.440 | 2.46 to 2.72 | 496.5 |
+| ss_hot | -0.127, -0.006, +0.045 | +0.038 to +0.087 | -0.308 to +0.050 | 4.85 to 4.91 | 375.7 |
+
+At ss_cold and fs_cold (a second run of the bench) the residue is -0.01 to +0.07 mV, -0.21 mV at
+worst with the hold side 10 % larger, and tau at most 4.78 ns. At the ff_cold and sf_hot crossings
+(outside CI, a development configuration that adds those corners) the hold side 10 % larger reads
+-1.31 and -1.47 mV, against -1.60 and -1.73 mV in doc/crossings.md before the redraw.
+
+The chain on the same tree, `signoff sim signoff/letsample.toml pedestal function blk_leak
+--corner tt,ff_hot` (extracted switch, hold capacitor and clock driver): pedestal -0.33 to
++0.07 mV at tt and -1.17 to -0.36 mV at ff_hot; function -0.82 to +1.10 mV at tt and -1.25 to
++0.44 mV at ff_hot; blk_leak 0.38 to 0.39 nA at ff_hot and 105 C.
+
+**Magic's merge of each shorted dummy still adds junction to hold.** (signoff extract; the
+benches named below at ff_hot)
+Cause: Magic merges a dummy finger's source and drain (both on hold) into one terminal, and
+ext2spice then writes the whole hold node's junction (39.6 um2, 247.9 um) on the first dummy, on
+top of every finger's own share: 69.3 um2 and 433.9 um extracted against 39.6 um2 and 247.9 um
+drawn. Its share was measured by running the extracted netlist against the same netlist with the
+dummies' areas as drawn (given to signoff as the cell's extracted netlist in a development
+configuration): hold's capacitance in hold is 243 to 268 fF against 209 to 229 fF (hold at 0.6 to
+0.2 V, a small AC deck of the switch alone), +34 to +39 fF; blk_switch reads -1.001 against
+-0.901 mV at 0.2 V in, -1.432 against -1.354 mV with the hold side 10 % larger and -0.377 against
+-0.267 mV with the att side 10 % larger; blk_leak 0.39 against 0.14 nA at 105 C.
+Fix: none in the design. The chain is simulated on the extracted switch as it stands, so its
+figures carry this share, and signoff/pending lists it (pex_shorted_dummy).
+
 ## ls_clkgen, ls_clkdrv and ls_testgate
 
 **The clock path drew 6.6 uA in power-down at ff_hot.** (blk_clk)
