@@ -92,9 +92,9 @@ strip is shared by a main and a dummy finger, so hold's drawn junction falls fro
 493.9 um to 39.6 um2 and 247.9 um (12 strips of 0.33 x 10 um), and att's from 34.8 to 22.7 um2.
 The schematic carries these areas, each shared strip split evenly between its two fingers.
 Metal 1 covers the upper half of each att strip and the lower half of each hold strip, as before:
-att to hold coupling is 9.34 fF, all of it the fingers' own, since att leaves upwards to a bar
-above the row and hold through a metal 2 trunk across the row's lower half, and the two never
-cross. sw_ron, `signoff run signoff/ls_switch.toml`: dRon 18.73 Ohm at ss_cold, 5.31 Ohm at tt,
+att to hold coupling is 9.34 fF, nearly all of it the fingers' own: att leaves upwards to a bar
+above the row and hold through a metal 2 trunk across the row's lower half, and the trunk crosses
+only the att strips' local interconnect. sw_ron, `signoff run signoff/ls_switch.toml`: dRon 18.73 Ohm at ss_cold, 5.31 Ohm at tt,
 2.81 Ohm at ff_hot.
 
 **In the first drawing on shared diffusion, hold coupled to phi_m with 2.04 fF and to phi_d with
