@@ -237,7 +237,12 @@ def fit_switch(w, vdd, params):
             raise FitError(f"period {k} does not start with att and hold apart")
         span = np.arange(2.0, 15.01, 0.5) * 1e-9
         gap = np.array([at("hold", close + s) for s in span]) - final
-        keep = np.abs(gap) > 1e-3
+        # on a large falling step out undershoots (99 mV at tt, where MBST lifts o1) and att and
+        # hold pass their final value with it (5.5 mV): fit the approach only, up to the first
+        # point on the far side
+        crossed = np.nonzero(np.sign(gap) != np.sign(gap[0]))[0]
+        approach = np.arange(len(gap)) < (crossed[0] if len(crossed) else len(gap))
+        keep = approach & (np.abs(gap) > 1e-3)
         tau, amplitude = exp_fit(span[keep], gap[keep])
         taus.append(tau)
         shares.append((final + amplitude - h0) / (a0 - h0))

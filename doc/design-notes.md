@@ -529,6 +529,28 @@ stays in signoff/pending.
 40 V/us; 44.8 V/us at tt). The tail of 221 uA at tt falls to 149 uA at ss_cold with the bias, on
 4.1 pF. Settle and thd hold (below), so the tail was not raised into the power budget.
 
+**thd read -30.6 dB at tt on the re-compensated buffer (limit -60 dB).** (thd, tt; development
+decks of the thd bench with hold, att and the buffer's inner nodes saved)
+Cause: the top sources MPA/MPB carried 13 uA each. MC2 carries MPA + I1 - I2, so a pair imbalance
+of 13 uA, about 11 mV at the pair's 1.18 mS, cut it off. A falling out needs o1 lifted by
+Cc dV/dt, 25 uA for the thd sine's 6.1 mV/ns on att, and only MPB could give it. In the middle of
+track the buffer slewed, MDET fired and out fell 230 mV below hold, and att and hold followed
+through the pair's gate capacitance. The settle bench's step starts from a settled buffer and did
+not show it; ota_loop is small-signal.
+Fix: MPA/MPB at 8/3 of MPR (103 uA each at tt, about It / 2), so that MC2 stays on over +-It / 2 of
+imbalance. RTA/RTB scale with them; MC1/MC2, M3/M4 and RS3/RS4 scale so that f1, f2 and y keep
+their levels. Attempts (development decks of the thd bench at tt, thd of out at the ADC instants):
+1. MPA/MPB 4 x (51 uA): -44.7 dB; the sine's steepest slope still nearly cut MC2 off.
+2. The same with Cc halved: -52.1 dB, and the phase margin fell to 42 deg (ota_loop's deck).
+3. MPA/MPB 8 x alone: M4 fell into triode and out sat 100 mV under hold.
+As built (signoff sim, one corner each): thd -77.8 dB at tt, -73.5 dB at ss_cold and -72.6 dB at
+ff_hot; ota_loop at tt: phase margin 71.5 deg or more, gain margin 13.2 dB or more, peaking
+0.34 dB. The price: 0.32 mW (the buffer draws about 1.6 mW at tt against its 1.3 mW budget, which
+signoff/pending lists) and noise (ota_noise 121.5 to 124.1 uV at tt, 110.5 to 113.3 uV before), as
+the top sources' degeneration fell from 22.9 to 2.9 kOhm. The follower error moved to -0.52 mV at
+tt: MPA's drain (y, 0.89 V) and MPB's (o1, 0.78 V) differ, and the sources now carry 8 times the
+current.
+
 **Power-down (review B4).** ota_pd reads out under 0.6 uV and the tail under 0.6 uV at every
 corner, 2 us after pd rises from a settled 0.6 V.
 
@@ -594,6 +616,15 @@ at ss_cold for any step, against -72.1 dB on transistors.
 Cause: the turn-off instant's change with the input was fitted just after the dummy's edge
 (-157 ps/V at ss_cold), while at the ADC instant it is -52 ps/V.
 Fix: the slope is fitted at the ADC instant, and the kick is the mean difference of the two.
+
+**The model's track fit stopped: "an exponential's points change sign".** (model, tt, on the
+re-compensated buffer)
+Cause: on the 0.39 V falling track step of model_switch's period 7, out undershoots by 99 mV (MBST
+lifts o1 until f2 falls back), and att and hold pass their final value with it by 5.5 mV about
+12 ns into track; the fit took every point from 2 to 15 ns as one exponential. Fix: the fit takes
+the approach only, up to the first point on the far side. model_agree then read 0.014 mV and
+sndr_model 60.6 dB at tt (signoff sim development run). The track dynamics fitted from a real track
+step come with review V1 and V2 (signoff/pending).
 
 ## ls_top
 
