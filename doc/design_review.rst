@@ -265,3 +265,154 @@ Review of the mended plan
      - ls_seq stays in IDLE for 6 clocks after pd falls
      - seq_bench (test high when pd falls); testmode_wake on ls_top
      - run 7: 0 failures; 6 clocks in IDLE on ls_top
+
+Review of the built IP
+----------------------
+
+Three readers, side by side, on the IP of run 7: the analog chain's netlists and waveforms, the
+three drawn cells and their extraction, and the model with the sequencer. B1 to B6 and L1 to L4 are
+mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest figure
+   * - B1
+     - ota_loop at ff_hot, out 0.6 V, test gate off: gain margin 5.1 dB (4.0 dB with 0.1 pF on
+       out), phase margin 50 deg with 4 pF, closed-loop peaking 2.5 dB at 187 MHz; the
+       stability row read only the phase margin
+     - major
+     - a folded first stage with its inner poles raised; Cc = 4.1 pF from o1 with RZ = 343 Ohm
+       (about 2 / gm5); ota_loop prints gm_db beside pm_deg and runs 0.1, 2 and 4 pF on out
+     - ota_gain_margin, ota_gain_margin_light, ota_gain_margin_heavy,
+       ota_phase_margin_light, ota_phase_margin_heavy and ota_peaking (binding own rows,
+       every corner)
+     - @@B1@@
+   * - B2
+     - .noise of the buffer in its loop, 10 kHz to 100 GHz: 189 to 279 uV rms at out, 57 to
+       64 % of it between 120 and 250 MHz; sndr_model 57.0 dB
+     - major
+     - B1 first, then degenerated top sources and bias lines; benches/ota_noise.sp with the
+       ADC's 2 pF directly on out (N1)
+     - ota_noise (binding own row, every corner; estimates from .noise); sndr_model (stretch,
+       tt)
+     - @@B2@@
+   * - B3
+     - pedestal at tt: holds whose rail moves 3.4 ns into hold read about 0.2 mV higher than
+       clean holds (0.40 % of att's move, -48 dB)
+     - minor
+     - the pedestal bench moves the rail only during track; benches/feedthrough.sp steps the
+       rail 0.8 V 5 ns into a hold and reads ft_db at the ADC instant
+     - pedestal (every corner); feedthrough (stretch row at -52 dB, every corner)
+     - @@B3@@
+   * - B4
+     - pd high: out at 0.75 mV (ff_hot) to 0.325 V (ss_cold), hold 3 to 37 mV, the pair's tail
+       0.085 to 0.40 V, each set by leakage
+     - minor
+     - pd pulls out to vss (MNP8) and the tail, f1, f2, y, o1, nb and vcn to vss, and pl, pr,
+       p6 and gb to vdd
+     - ota_out_pd (benches/ota_pd.sp: out 2 us after pd rises from a settled 0.6 V, binding
+       own row, every corner)
+     - @@B4@@
+   * - B5
+     - wake at ss_cold: the sample at 292 ns missed the band by 0.037 mV, so 392 ns; one more
+       missed sample gives 492 ns
+     - minor
+     - faster bias lines in ls_ota (MB1 doubled, 40 uA into MPR, 13.4 uA into vcn, M6's filter
+       at 10.4 kOhm and 0.2 pF, CPL at 1 pF); pd now starts the buffer from out at 0 V
+     - wake_400 (binding own row, every corner), wake, startup
+     - @@B5@@
+   * - B6
+     - blk_ota at fs, 1.62 V, 105 C, out 0.2 V: the pair kept 16 mV over Vdsat (rule 50 mV), A0
+       48.5 dB
+     - major
+     - folded cascode: the pair's drains sit at I3 RS3 + Vgs(MCN) - Vgs(MC), about 0.33 V at tt,
+       instead of at Vgs(M5)
+     - ota_pair_margin_fs_hot (binding own row), ota_pair_margin, ota_pair_margin_ff_1v62
+     - @@B6@@
+   * - L1
+     - extracted ls_switch: hold to phi_m 2.505 fF, to phi_d 2.267 fF; residue at ff_hot
+       -1.166 mV at 0.2 V, -1.584 mV with the hold side 10 % larger
+     - major
+     - one row of 18 fingers on shared diffusion (att, M, hold, D, hold, M, att), main and dummy
+       in common centroid, hold exposed equally to both gates
+     - tests/test_switch_layout.py: the two couplings within 5 %, from the flat extraction that
+       ``signoff extract signoff/ls_switch.toml`` writes
+     - @@L1@@
+   * - L2
+     - switch_residue_hold_side_10pct listed as a tool fault; with the dummies' areas as drawn it
+       still read -1.584 mV against +-1.5 mV
+     - major
+     - L1, and C1 = C2 units of 12.40 um in ls_atten; the 'tool:' reason is gone from
+       signoff/pending
+     - switch_residue_hold_side_10pct (stretch row, every corner, extracted switch)
+     - @@L2@@
+   * - L3
+     - pex_shorted_dummy claimed three times its share: 121.8 um2 on hold against 69.6 um2 drawn
+     - minor
+     - shared diffusion halves the hold strips; the 'tool:' row states the share that remains,
+       measured against the same netlist with the dummies' areas as drawn
+     - pex_shorted_dummy in signoff/pending; the development runs in doc/design-notes.md
+     - development runs at ff_hot: +34 to +39 fF on hold, residue -0.10 mV at 0.2 V, leakage
+       +0.25 nA at 105 C (listed as a 'tool:' row)
+   * - L4
+     - the fingers redrawn M M M M M M D D D passed DRC and LVS
+     - major
+     - a pytest runs Magic's own extraction of build/layout/ls_switch.gds and compares the
+       centroids of main and dummy from the device positions and port labels
+     - tests/test_switch_layout.py; the planted patch tests/faults/ls_switch_out_of_centroid.patch,
+       applied to a copy
+     - @@L4@@
+
+Review of the plan mended after the built IP
+--------------------------------------------
+
+One reader, with one function run and one .noise deck, on the plan mended for the findings above.
+N2 (the CI budget with six drawn cells) comes with the drawing of ls_ota, ls_atten and ls_bias and
+is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest figure
+   * - N1
+     - the buffer of run 7 at tt with the ADC's 2 pF behind R: 201 uV at R = 0; 91 uV at the
+       capacitor with R = 1 kOhm, which would pass with B1 and B2 unmended
+     - major
+     - the noise bench puts the ADC's 2 pF directly on out, the widest band
+     - ota_noise (benches/ota_noise.sp)
+     - @@N1@@
+   * - N3
+     - build/extracted/ls_switch.spice lists X0 to X17 in Magic's order, with no coordinates
+     - minor
+     - the centroid test runs Magic's own extraction of the built GDS and reads positions and
+       port labels there; the couplings come from the flat netlist
+     - tests/test_switch_layout.py
+     - @@N3@@
+   * - N4
+     - each main finger's att strip faces a hold strip across its gate: 0.81 fF a 10 um finger,
+       9.7 fF for 120 um against about 2.7 pF on hold, -49 dB before routing
+     - minor
+     - the feedthrough row is a stretch row at -52 dB; a T-network switch is a later step
+     - feedthrough (stretch, every corner)
+     - @@N4@@
+   * - N5
+     - the wake budget still summed to 500 ns: the worst clock phase waits 190 ns, so a 400 ns row
+       leaves 210 ns for the bias and the buffer
+     - minor
+     - the Budgets table gives the bias 100 ns from pd release and the buffer 110 ns; wake_400
+       judges the sum
+     - wake_400 (binding own row), startup
+     - @@N5@@

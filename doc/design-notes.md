@@ -519,15 +519,19 @@ at ff_hot. The first stage adds about kT / Cc times its excess factor. Three att
    (development .noise deck), but wake at ss_cold needed 524 ns (above).
 3. RZ = 0: M5 alone still gave 58 uV at tt, and the gain margin fell to 7 to 9 dB. M5 as
    nfet_01v8_lvt saved 3 uV but put MC2 in triode at ff_hot.
-As built (attempt 2 with the wake fix): ota_noise reads 110.5 to 113.3 uV at tt, 93.1 to 94.7 uV at
-ss_cold, 115.9 to 119.5 uV at ss_hot, 134.7 to 141.1 uV at ff_hot and 94.9 to 96.9 uV at fs_cold,
-against 189 to 279 uV before. Meeting 110 uV at ff_hot would need more capacitance on out, or a
-larger Cc with the tail current to slew it, and the buffer is at 1.26 mW of its 1.3 mW. The row
-stays in signoff/pending.
+Attempt 2 with the wake fix read 110.5 to 113.3 uV at tt, 93.1 to 94.7 uV at ss_cold, 115.9 to
+119.5 uV at ss_hot, 134.7 to 141.1 uV at ff_hot and 94.9 to 96.9 uV at fs_cold, against 189 to
+279 uV before. The thd fix below (attempt 4, the top sources raised to 103 uA) added about 11 uV at
+tt: 121.5 to 124.1 uV at tt, 101.6 to 102.9 uV at ss_cold, 126.0 to 129.5 uV at ss_hot, 148.5 to
+155.1 uV at ff_hot and 103.4 to 105.1 uV at fs_cold (signoff sim, one corner each), and the top
+sources at L = 1 (below) about 3 uV more. Meeting 110 uV
+at ff_hot would need more capacitance on out, or a larger Cc with the tail current to slew it, and
+the buffer is past its 1.3 mW. The row stays in signoff/pending.
 
-**The slew-rate target is missed at ss_cold.** blk_ota reads 30.2 V/us rising at ss_cold (target
-40 V/us; 44.8 V/us at tt). The tail of 221 uA at tt falls to 149 uA at ss_cold with the bias, on
-4.1 pF. Settle and thd hold (below), so the tail was not raised into the power budget.
+**The slew-rate target is missed at ss_cold.** blk_ota reads 30.7 V/us rising at ss_cold (target
+40 V/us; 45.3 V/us at tt), on the buffer as built. The tail of 221 uA at tt falls to 149 uA at
+ss_cold with the bias, on 4.1 pF. Settle holds (0.010 mV at ss_cold), and so does thd once the top
+sources were raised (below), so the tail was not raised into the power budget.
 
 **thd read -30.6 dB at tt on the re-compensated buffer (limit -60 dB).** (thd, tt; development
 decks of the thd bench with hold, att and the buffer's inner nodes saved)
@@ -545,11 +549,18 @@ their levels. Attempts (development decks of the thd bench at tt, thd of out at 
 3. MPA/MPB 8 x alone: M4 fell into triode and out sat 100 mV under hold.
 As built (signoff sim, one corner each): thd -77.8 dB at tt, -73.5 dB at ss_cold and -72.6 dB at
 ff_hot; ota_loop at tt: phase margin 71.5 deg or more, gain margin 13.2 dB or more, peaking
-0.34 dB. The price: 0.32 mW (the buffer draws about 1.6 mW at tt against its 1.3 mW budget, which
-signoff/pending lists) and noise (ota_noise 121.5 to 124.1 uV at tt, 110.5 to 113.3 uV before), as
-the top sources' degeneration fell from 22.9 to 2.9 kOhm. The follower error moved to -0.52 mV at
-tt: MPA's drain (y, 0.89 V) and MPB's (o1, 0.78 V) differ, and the sources now carry 8 times the
-current.
+0.34 dB. The price: 0.32 mW and noise (ota_noise 121.5 to 124.1 uV at tt, 110.5 to 113.3 uV
+before), as the top sources' degeneration fell from 22.9 to 2.9 kOhm.
+
+**The follower error read -0.86 mV at ss_hot (stretch bound 0.8 mV) once the top sources carried
+103 uA.** (ota_follower_error in a clean-clone `.ci/run` of commit a320d4c)
+Cause: MPA's drain sits at y (0.89 V at tt) and MPB's at o1 (0.78 V); at L = 0.5 that difference in
+Vds, on 8 times the current, gave a systematic offset of -0.52 mV at tt and -0.86 mV at ss_hot.
+Fix: MPA/MPB at L = 1 (W = 180, 36 x 5 um), which raises their output resistance: -0.17 mV at tt and
+-0.29 mV at ss_hot (blk_ota, signoff sim). The same change costs about 3 uV of noise at tt (ota_noise
+124.3 to 127.0 uV) and keeps thd at -79.2 dB at tt and -72.7 dB at ss_cold, and the loop's gain
+margin at 11.3 dB or more at ff_hot (development decks of the thd and ota_loop benches). The buffer
+draws 1.55 mW at tt (blk_ota's p_ota_mw) against its 1.3 mW budget, which signoff/pending lists.
 
 **Power-down (review B4).** ota_pd reads out under 0.6 uV and the tail under 0.6 uV at every
 corner, 2 us after pd rises from a settled 0.6 V.
