@@ -302,6 +302,20 @@ Fix: the rail changes 5 ns into a track, and every hold is clean: -0.566 to -0.2
 was redrawn). The feedthrough bench measures the moving hold on its own: -47.97 dB up and
 -47.98 dB down at tt in the same development run, against the stretch row's -52 dB.
 
+**pedestal_mc_low read 5.36 mV at fs_cold (limit +-5 mV), from one sample of 30.** (clean-clone
+`.ci/run` of commit a19c6c7)
+Cause: the bench took its first hold 52 ns after the operating point, and that point leaves the
+floating hold node near 0 V, with out at 3 mV and o1 near the top. In the first track o1 has to come
+down through Cc before out can rise, and in sample 30 at fs_cold out was still 60 mV short when the
+switch opened; its climb then moved hold by 5 mV through the pair's gate capacitance. Every other
+sample read within +-2.3 mV. The same bench also stepped the rail 3 ns into the first two holds,
+the hold-mode feedthrough that review B3 found in the pedestal bench, about +0.7 mV on the low and
+middle levels at ff_hot.
+Fix: the bench runs three warm-up periods at rail 0.4 V, takes its three holds from 300 ns and
+steps the rail 5 ns into a track, as the pedestal bench does. fs_cold then read -2.48 to
++2.43 mV (3 sigma, signoff sim). After pd the buffer starts from out and o1 at 0 V instead (B4's
+pull-downs), which the wake rows judge.
+
 ## ls_holdcap
 
 The figures in this section are from the extracted layout of layout/ls_holdcap.tcl: the wiring
