@@ -12,7 +12,7 @@ every other block from its schematic; no figure here comes from the model, which
 model, the sequencer and ls_top added: ls_core's rows as in run 6, power, pd_current and the
 test-mode rows on ls_top with ls_seq as the kit's standard cells, the model's rows from the
 real-number model, and the sequencer's rows from Icarus and the OpenROAD flow. Every configuration
-ends SIGNOFF PASS in run 7. "Run 8" is ``.ci/run`` on a clean clone of commit a19c6c7
+ends SIGNOFF PASS in run 7. "Run 8" is ``.ci/run`` on a clean clone of commit 11ba3cb
 (2026-12-25), the same runs on the re-compensated buffer and the redrawn switch, with the buffer's
 own rows added (gain margin, load range, peaking, noise, pair margin at fs_hot, wake at 400 ns, out
 in power-down) and the feedthrough bench. In run 8 ls_switch, ls_holdcap and ls_clkdrv are
@@ -299,7 +299,9 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
      - ota_gain_margin, ota_gain_margin_light, ota_gain_margin_heavy,
        ota_phase_margin_light, ota_phase_margin_heavy and ota_peaking (binding own rows,
        every corner)
-     - @@B1@@
+     - run 8: gain margin 11.4 dB at ff_hot with 2 pF, 12.1 dB with 0.1 pF, 11.2 dB with 4 pF
+       (limit 10); phase margin 72.2 deg with 0.1 pF and 62.7 deg with 4 pF at ff_hot (limit
+       55); peaking 0.40 dB at fs_cold (limit 1)
    * - B2
      - .noise of the buffer in its loop, 10 kHz to 100 GHz: 189 to 279 uV rms at out, 57 to
        64 % of it between 120 and 250 MHz; sndr_model 57.0 dB
@@ -308,7 +310,8 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
        ADC's 2 pF directly on out (N1)
      - ota_noise (binding own row, every corner; estimates from .noise); sndr_model (stretch,
        tt)
-     - @@B2@@
+     - run 8: 124.3 to 127.0 uV at tt, 160.7 uV at ff_hot (limit 110; missed, listed in
+       signoff/pending with four attempts); sndr_model 60.5 dB at tt (stretch bound 60)
    * - B3
      - pedestal at tt: holds whose rail moves 3.4 ns into hold read about 0.2 mV higher than
        clean holds (0.40 % of att's move, -48 dB)
@@ -316,7 +319,9 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
      - the pedestal bench moves the rail only during track; benches/feedthrough.sp steps the
        rail 0.8 V 5 ns into a hold and reads ft_db at the ADC instant
      - pedestal (every corner); feedthrough (stretch row at -52 dB, every corner)
-     - @@B3@@
+     - run 8: pedestal -0.45 to -0.15 mV at tt, -1.36 mV at ff_hot (limit +-3); feedthrough
+       -49.9 to -49.8 dB at tt, -48.9 dB at ff_hot (stretch -52 dB; missed, listed in
+       signoff/pending)
    * - B4
      - pd high: out at 0.75 mV (ff_hot) to 0.325 V (ss_cold), hold 3 to 37 mV, the pair's tail
        0.085 to 0.40 V, each set by leakage
@@ -325,7 +330,7 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
        p6 and gb to vdd
      - ota_out_pd (benches/ota_pd.sp: out 2 us after pd rises from a settled 0.6 V, binding
        own row, every corner)
-     - @@B4@@
+     - run 8: out 0.0005 mV at ff_hot at most (limit 10)
    * - B5
      - wake at ss_cold: the sample at 292 ns missed the band by 0.037 mV, so 392 ns; one more
        missed sample gives 492 ns
@@ -333,7 +338,8 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
      - faster bias lines in ls_ota (MB1 doubled, 40 uA into MPR, 13.4 uA into vcn, M6's filter
        at 10.4 kOhm and 0.2 pF, CPL at 1 pF); pd now starts the buffer from out at 0 V
      - wake_400 (binding own row, every corner), wake, startup
-     - @@B5@@
+     - run 8: wake 312 ns at tt, 372 ns at ss_cold (limit 400); bias start from pd release 51 to
+       88 ns over the corners
    * - B6
      - blk_ota at fs, 1.62 V, 105 C, out 0.2 V: the pair kept 16 mV over Vdsat (rule 50 mV), A0
        48.5 dB
@@ -341,7 +347,8 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
      - folded cascode: the pair's drains sit at I3 RS3 + Vgs(MCN) - Vgs(MC), about 0.33 V at tt,
        instead of at Vgs(M5)
      - ota_pair_margin_fs_hot (binding own row), ota_pair_margin, ota_pair_margin_ff_1v62
-     - @@B6@@
+     - run 8: 153 mV at fs, 1.62 V, 105 C (limit 50); 208 mV at ff, 1.62 V, 105 C; 229 mV or more
+       at the five corners
    * - L1
      - extracted ls_switch: hold to phi_m 2.505 fF, to phi_d 2.267 fF; residue at ff_hot
        -1.166 mV at 0.2 V, -1.584 mV with the hold side 10 % larger
@@ -350,7 +357,7 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
        in common centroid, hold exposed equally to both gates
      - tests/test_switch_layout.py: the two couplings within 5 %, from the flat extraction that
        ``signoff extract signoff/ls_switch.toml`` writes
-     - @@L1@@
+     - run 8 (pytest): hold to phi_m 1.916 fF, to phi_d 1.911 fF, 0.30 % apart (bound 5 %)
    * - L2
      - switch_residue_hold_side_10pct listed as a tool fault; with the dummies' areas as drawn it
        still read -1.584 mV against +-1.5 mV
@@ -358,7 +365,7 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
      - L1, and C1 = C2 units of 12.40 um in ls_atten; the 'tool:' reason is gone from
        signoff/pending
      - switch_residue_hold_side_10pct (stretch row, every corner, extracted switch)
-     - @@L2@@
+     - run 8: -1.479 mV at ff_hot (bound +-1.5), extracted switch
    * - L3
      - pex_shorted_dummy claimed three times its share: 121.8 um2 on hold against 69.6 um2 drawn
      - minor
@@ -374,7 +381,8 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
        centroids of main and dummy from the device positions and port labels
      - tests/test_switch_layout.py; the planted patch tests/faults/ls_switch_out_of_centroid.patch,
        applied to a copy
-     - @@L4@@
+     - run 8 (pytest): 12 main and 6 dummy fingers, centroids 0.0000 um apart; the planted patch
+       reads 2.16 um apart and is caught
 
 Review of the plan mended after the built IP
 --------------------------------------------
@@ -399,21 +407,22 @@ is listed in signoff/pending.
      - major
      - the noise bench puts the ADC's 2 pF directly on out, the widest band
      - ota_noise (benches/ota_noise.sp)
-     - @@N1@@
+     - run 8: the same row as B2: 124.3 to 127.0 uV at tt, 160.7 uV at ff_hot (missed)
    * - N3
      - build/extracted/ls_switch.spice lists X0 to X17 in Magic's order, with no coordinates
      - minor
      - the centroid test runs Magic's own extraction of the built GDS and reads positions and
        port labels there; the couplings come from the flat netlist
      - tests/test_switch_layout.py
-     - @@N3@@
+     - run 8 (pytest): positions and labels read for all 18 fingers
    * - N4
      - each main finger's att strip faces a hold strip across its gate: 0.81 fF a 10 um finger,
        9.7 fF for 120 um against about 2.7 pF on hold, -49 dB before routing
      - minor
      - the feedthrough row is a stretch row at -52 dB; a T-network switch is a later step
      - feedthrough (stretch, every corner)
-     - @@N4@@
+     - run 8: -49.9 to -49.8 dB at tt, -48.9 dB at ff_hot (stretch -52 dB; missed, listed in
+       signoff/pending); extracted att to hold coupling 9.34 fF
    * - N5
      - the wake budget still summed to 500 ns: the worst clock phase waits 190 ns, so a 400 ns row
        leaves 210 ns for the bias and the buffer
@@ -421,4 +430,5 @@ is listed in signoff/pending.
      - the Budgets table gives the bias 100 ns from pd release and the buffer 110 ns; wake_400
        judges the sum
      - wake_400 (binding own row), startup
-     - @@N5@@
+     - run 8: bias start from pd release 51 to 88 ns (budget 100); wake 372 ns at ss_cold (limit
+       400)

@@ -137,13 +137,16 @@ def wake(spec, out, run, corner="tt", release=2e-6):
 def loop_gain(spec, out, run, corner="tt"):
     plt = _pyplot()
     fig, (mag, phase) = plt.subplots(2, 1, figsize=(4.6, 4.0), sharex=True)
-    for gate in (0, 1):
-        for level in ("0.2", "0.6"):
-            w = read_table(os.path.join(spec, "ota_loop", corner, f"loop_gain_{gate}_{level}.txt"),
-                           ["tdb", "tph"], axis="frequency")
-            label = f"out {level} V, test gate {'on' if gate else 'off'}"
-            mag.semilogx(w["frequency"], w["tdb"], lw=0.8, label=label)
-            phase.semilogx(w["frequency"], w["tph"], lw=0.8)
+    # ota_loop's load cases: 1 the ADC's 2 pF, 2 light (0.1 pF), 3 heavy (4 pF)
+    cases = [(1, gate, level, f"2 pF, out {level} V, test gate {'on' if gate else 'off'}", "-")
+             for gate in (0, 1) for level in ("0.2", "0.6")]
+    cases += [(2, 0, "0.6", "0.1 pF, out 0.6 V, test gate off", "--"),
+              (3, 0, "0.6", "4 pF, out 0.6 V, test gate off", ":")]
+    for load, gate, level, label, style in cases:
+        w = read_table(os.path.join(spec, "ota_loop", corner, f"loop_gain_{load}_{gate}_{level}.txt"),
+                       ["tdb", "tph"], axis="frequency")
+        mag.semilogx(w["frequency"], w["tdb"], lw=0.8, ls=style, label=label)
+        phase.semilogx(w["frequency"], w["tph"], lw=0.8, ls=style)
     mag.axhline(0, color="0.5", lw=0.6)
     phase.axhline(-180 + 55, color="0.5", lw=0.6, ls="--")
     mag.set_ylabel("loop gain (dB)")

@@ -32,67 +32,86 @@ read the droop on a test line. The datasheet (doc/datasheet.md) tells you how to
 | drawn cells | layout/ | ls_switch, ls_holdcap and ls_clkdrv, drawn by Magic Tcl scripts with the kit's device generators |
 | model | model/ls_model.sv | a real-number SystemVerilog model of ls_core, fitted from block simulations (doc/model.md) |
 
-| ls_switch (18 x 10/0.15 um fingers, 497 um2) | ls_holdcap (8 MIM units and a dummy ring, 4923 um2) | ls_clkdrv (two chains, 414 um2) |
+| ls_switch (one row of 18 fingers of 10/0.15 um on shared diffusion, 227 um2) | ls_holdcap (8 MIM units and a dummy ring, 4923 um2) | ls_clkdrv (two chains, 414 um2) |
 |---|---|---|
 | ![ls_switch](doc/figures/ls_switch_layout.png) | ![ls_holdcap](doc/figures/ls_holdcap_layout.png) | ![ls_clkdrv](doc/figures/ls_clkdrv_layout.png) |
 
 ## Results
 
-"Run 7" is `.ci/run` on a clean clone of commit 3a66578 (2026-12-25, 21 min 49 s on 8 cores, with
-a crossing run and a long test-mode record sharing the machine): `signoff run` of
-signoff/letsample.toml at the five corners of the lock (tt; ss_cold: ss, 1.62 V, -20 C; ss_hot: ss,
-1.62 V, 105 C; ff_hot: ff, 1.98 V, 105 C; fs_cold: fs, 1.62 V, -20 C) with 30 fixed-seed mismatch
-samples where a row has them, and of the three drawn cells' own configurations. Every configuration
-ends SIGNOFF PASS. A second `.ci/run`, of commit 85ed126 (which changes only documents), alone on
-the machine, gave every figure the same in 21 min 48 s. In the transistor figures ls_switch, ls_holdcap and ls_clkdrv are extracted from
-their layouts (capacitance only) and the other analog blocks are schematic (xschem netlists with the
-kit's junction areas and estimated wire loads); signoff's own table calls such a mixed netlist "the
-schematic". power, pd_current and the test-mode rows run on ls_top, with ls_seq as the kit's
-standard cells; every other transistor row runs on ls_core. The model rows come from the
-real-number model, and the sequencer's rows from Icarus and the OpenROAD flow.
+"Run 8" is `.ci/run` on a clean clone of commit 11ba3cb (2026-12-25, 24 min 9 s on 8 cores, with an
+empty HOME): `signoff run` of signoff/letsample.toml at the five corners of the lock (tt; ss_cold:
+ss, 1.62 V, -20 C; ss_hot: ss, 1.62 V, 105 C; ff_hot: ff, 1.98 V, 105 C; fs_cold: fs, 1.62 V,
+-20 C) with 30 fixed-seed mismatch samples where a row has them, and of the three drawn cells' own
+configurations. The drawn cells' configurations end SIGNOFF PASS. signoff/letsample.toml ends
+SIGNOFF OPEN: every locked row is met, and the one binding row of the project's own that is missed,
+the buffer's output noise, is listed in signoff/pending. In the transistor figures ls_switch,
+ls_holdcap and ls_clkdrv are extracted from their layouts (capacitance only) and the other analog
+blocks are schematic (xschem netlists with the kit's junction areas and estimated wire loads);
+signoff's own table calls such a mixed netlist "the schematic". power, pd_current and the test-mode
+rows run on ls_top, with ls_seq as the kit's standard cells; every other transistor row runs on
+ls_core or on the block named. The model rows come from the real-number model, and the sequencer's
+rows from Icarus and the OpenROAD flow.
 
-| Row | Limit | tt (run 7) | Worst (run 7) | Source |
+| Row | Limit | tt (run 8) | Worst (run 8) | Source |
 |---|---|---|---|---|
-| function_tt: held sample less half the rail, staircase | +-5 mV | -1.28 to +1.16 mV | (tt only) | transistors |
-| function: the same at every corner | +-5 mV | -1.28 to +1.16 mV | -1.81 mV at ff_hot | transistors |
-| pedestal: over 0.2 to 0.6 V in, no trim | +-3 mV | -0.57 to -0.05 mV | -1.48 mV at ff_hot | transistors |
-| pedestal_mc_low: 3 sigma, 30 samples, 0.2 V in | +-5 mV | -2.34 to +2.76 mV | -3.29 mV at ff_hot | transistors |
-| pedestal_mc_mid: 3 sigma, 30 samples, 0.4 V in | +-5 mV | -2.15 to +2.97 mV | +3.27 mV at fs_cold | transistors |
-| pedestal_mc_high: 3 sigma, 30 samples, 0.6 V in | +-5 mV | -2.80 to +2.37 mV | -3.30 mV at ff_hot | transistors |
-| droop: over 1 us at 105 C, both ways | +-1 mV | -0.41 mV | -0.46 mV at ff_hot | transistors |
-| thd: 800 mVpp at 31/64 of the clock, 64 samples | <= -60 dB | -83.7 dB | -71.6 dB at ss_cold | transistors |
-| settle: 40 ns into hold after a full-scale step | +-0.2 mV | -0.012 to -0.002 mV | +0.022 mV at ss_hot | transistors |
-| wake: first valid sample after pd release, worst of 5 clock phases | <= 500 ns | 312 ns | 392 ns at ss_cold | transistors |
-| power: at 10 MS/s, sequencer in | <= 2.4 mW | 1.39 mW | (tt only) | transistors, ls_top |
-| stability: buffer phase margin, out 0.2 / 0.6 V, test gate off / on | >= 55 deg | 70.9 to 79.6 deg | 60.8 deg at ff_hot | transistors |
-| startup: bias from pd release; from a 100 ns ramp's start | <= 500 ns | 64 / 137 ns | 159 ns at ss_cold | transistors |
-| model_agree: the model's pedestal against the transistors' | <= 0.5 mV | 0.008 mV | (tt only) | model and transistors |
+| function_tt: held sample less half the rail, staircase | +-5 mV | -0.91 to +0.98 mV | (tt only) | transistors |
+| function: the same at every corner | +-5 mV | -0.91 to +0.98 mV | -1.40 mV at ff_hot | transistors |
+| pedestal: over 0.2 to 0.6 V in, no trim | +-3 mV | -0.45 to -0.15 mV | -1.36 mV at ff_hot | transistors |
+| pedestal_mc_low: 3 sigma, 30 samples, 0.2 V in | +-5 mV | -2.81 to +1.99 mV | -3.76 mV at ff_hot | transistors |
+| pedestal_mc_mid: 3 sigma, 30 samples, 0.4 V in | +-5 mV | -2.65 to +2.16 mV | -3.37 mV at ff_hot | transistors |
+| pedestal_mc_high: 3 sigma, 30 samples, 0.6 V in | +-5 mV | -2.55 to +2.31 mV | -3.07 mV at ff_hot | transistors |
+| droop: over 1 us at 105 C, both ways | +-1 mV | -0.20 mV | -0.22 mV at ff_hot | transistors |
+| thd: 800 mVpp at 31/64 of the clock, 64 samples | <= -60 dB | -78.4 dB | -73.0 dB at ss_cold | transistors |
+| settle: 40 ns into hold after a full-scale step | +-0.2 mV | -0.007 to +0.003 mV | +0.008 mV at ff_hot | transistors |
+| wake: first valid sample after pd release, worst of 5 clock phases | <= 500 ns | 312 ns | 372 ns at ss_cold | transistors |
+| power: at 10 MS/s, sequencer in | <= 2.4 mW | 1.65 mW | (tt only) | transistors, ls_top |
+| stability: buffer phase margin, out 0.2 / 0.6 V, test gate off / on | >= 55 deg | 70.9 to 74.8 deg | 67.4 deg at ff_hot | transistors |
+| startup: bias from pd release; from a 100 ns ramp's start | <= 500 ns | 65 / 137 ns | 159 ns at ss_cold | transistors |
+| model_agree: the model's pedestal against the transistors' | <= 0.5 mV | 0.015 mV | (tt only) | model and transistors |
 | seq_bench: failed checks of the self-checking testbench | 0 | 0 | | Icarus, RTL and model |
 | seq_reset: unknown outputs after reset | 0 | 0 | | Icarus, RTL and routed netlist |
 | seq_slack: setup and hold, slow and fast Liberty, 5 % derate | >= 0 ns | setup 77.3 / 78.8 ns, hold 0.50 / 0.16 ns (slow / fast) | 0.16 ns (hold, fast) | OpenROAD flow |
 | seq_route: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | | OpenROAD flow |
-| sndr_model (stretch): SNDR, noise estimated from .noise | >= 60 dB | 57.0 dB, missed | | model |
-| pd_current (stretch): vdd and rail pin in power-down at 105 C | <= 1 uA | 0.089 uA | 0.205 uA at ff_hot | transistors, ls_top |
-| testmode_rate (own): droop rate from tline against out's slope, 105 C | +-10 % | -0.31 % | | transistors, ls_top |
-| testmode_reading_gap (own): readings for hcnt 8 and 40, 105 C | >= 0.3 mV | 1.29 mV | | transistors, ls_top |
+| sndr_model (stretch): SNDR, noise estimated from .noise | >= 60 dB | 60.5 dB | (tt only) | model |
+| pd_current (stretch): vdd and rail pin in power-down at 105 C | <= 1 uA | 0.089 uA | 0.204 uA at ff_hot | transistors, ls_top |
+
+The buffer's own rows (ls_ota with ls_bias and ls_testgate, schematic; ota_loop reads the loop gain
+by Tian's method with out at 0.2 and 0.6 V and the test gate off and on):
+
+| Own row | Bound | tt (run 8) | Worst (run 8) |
+|---|---|---|---|
+| ota_gain_margin: gain margin with the ADC's 2 pF on out | >= 10 dB | 13.2 to 17.6 dB | 11.4 dB at ff_hot |
+| ota_gain_margin_light / _heavy: with 0.1 pF / 4 pF on out | >= 10 dB | 14.2 / 13.0 dB | 12.1 / 11.2 dB at ff_hot |
+| ota_phase_margin_light / _heavy: with 0.1 pF / 4 pF on out | >= 55 deg | 75.2 / 66.0 deg | 72.2 / 62.7 deg at ff_hot |
+| ota_peaking: closed-loop peaking, every load | <= 1 dB | 0.35 dB | 0.40 dB at fs_cold |
+| ota_noise: output noise at out, 10 kHz to 100 GHz, the ADC's 2 pF directly on out (estimate from .noise) | <= 110 uV | 124.3 to 127.0 uV, missed | 160.7 uV at ff_hot, missed |
+| ota_out_pd: out in power-down, 2 us after pd rises from 0.6 V | <= 10 mV | 0.0001 mV | 0.0005 mV at ff_hot |
+| wake_400: first valid sample after pd release | <= 400 ns | 312 ns | 372 ns at ss_cold |
+| ota_pair_margin_fs_hot: the pair's Vds over Vdsat at 0.2 V in, fs, 1.62 V, 105 C | >= 50 mV | | 153 mV |
+| feedthrough (stretch): out's change at the ADC instant over att's, rail stepping 0.8 V 5 ns into a hold | <= -52 dB | -49.8 to -49.9 dB, missed | -48.9 dB at ff_hot, missed |
 
 The other own rows, with the test-mode rows (hold clocks exact for hcnt 8 and 40, 6 clocks in IDLE
-after pd, tline within 0.0084 mV of out at the reading), and every design-review finding with its
-test are in doc/design_review.rst. The drawn cells' own rows (run 7, extracted): ls_switch dRon
+after pd, tline within 0.004 mV of out at the reading), and every design-review finding with its
+test are in doc/design_review.rst. The drawn cells' own rows (run 8, extracted): ls_switch dRon
 18.73 Ohm at ss_cold (bound 20 Ohm), ls_holdcap 1.77 to 2.29 pF (bounds 1.75 and 2.3 pF), ls_clkdrv
 main gate fall 22.3 V/ns at ss_hot (bound 15 V/ns); each passes DRC (the kit's KLayout deck and
-Magic's full rules) and LVS. Each planted fault is caught: the dummy on the main's phase (circuit,
-function_tt), the hold capacitor repeated at the ls_core level (circuit, model_agree), a dummy
-finger off the hold net (layout, LVS) and a hold count one clock short (logic, seq_bench).
+Magic's full rules) and LVS. In run 8's pytest the extracted switch has its 12 main and 6 dummy
+fingers in common centroid (offset 0.0000 um, from Magic's extraction of the built GDS) and couples
+hold to phi_m with 1.916 fF and to phi_d with 1.911 fF (0.30 % apart). Each planted fault is
+caught: the dummy on the main's phase (circuit, function_tt), the hold capacitor repeated at the
+ls_core level (circuit, model_agree), a dummy finger off the hold net (layout, LVS), the fingers
+out of centroid (layout, pytest) and a hold count one clock short (logic, seq_bench).
 
 Records too long for CI are make targets whose results are committed: doc/model-records.md (the
 model at every corner, a 4,096-sample ramp and 8,192-sample spectra), doc/testmode-255.md (the test
-mode with hcnt 255 on ls_top, run on commit d05d454, before the attenuator's last resistor trim) and doc/crossings.md (each block's shortest bench at the corner
-crossings outside the lock). The design's failures, with cause and fix, are in
-doc/design-notes.md. What is not met is listed in signoff/pending, which `make test` prints: the
-stretch row sndr_model (57.0 dB), the buffer's pair margin at the fs_hot crossing, the switch's
-residue with the hold side 10 % larger on the extracted switch, the buffer's offset sigma, and
-the attenuator's rail current at the ff_cold crossing (529 uA against 500 uA).
+mode with hcnt 255 on ls_top, run on commit d05d454, before the attenuator's last resistor trim) and
+doc/crossings.md (each block's shortest bench at the corner crossings outside the lock). The design's
+failures, with cause and fix, are in doc/design-notes.md. What is not met, or not built yet, is
+listed in signoff/pending, which `make test` prints: the buffer's output noise (a binding own row,
+four attempts), the feedthrough and the buffer's offset sigma (stretch rows), the buffer's slew
+rate at ss_cold and its power budget, the attenuator's rail current at the ff_cold crossing,
+Magic's share of the shorted dummies, and what is not built yet: the layouts of ls_ota, ls_atten
+and ls_bias and the review findings L5, V1 to V5 and N2.
 
 ## Commands
 

@@ -488,7 +488,7 @@ outside signoff at the corner named and not kept).
 Fix: the fold. The pair's drains now sit at f = I3 RS3 + Vgs(MCN) - Vgs(MC), set by the bias vcn.
 A first vcn made of I RCN alone drifted with the bias current and the resistor corner (f from
 0.35 V at tt to 0.58 V at ff_hot), which left the pair 13 mV at fs_hot and MC2 in triode at ff_hot
-(development .op deck). MCN, a diode at 8 times MC's current density, gives the needed margin from
+(development .op deck). MCN, a diode at about 18 times MC's current density, gives the needed margin from
 a Vgs difference instead, and RCN follows RS3. blk_ota now reads 146 mV at fs, 1.62 V, 105 C,
 219 mV at ff, 1.62 V, 105 C and at least 234 mV at the five corners, with A0 of 87 dB or more.
 
