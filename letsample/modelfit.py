@@ -19,6 +19,7 @@ STEADY = [0, 1, 2, 3, 4, 5, 6, 7, 8]
 SETTLING = [7, 8]
 RAMPS = [(9, 10), (11, 12), (13, 14)]
 HOLD_STEP = 6          # the rail steps in the hold of this period, 0.6 to 0.2 V at the switch
+SHARE_AFTER = 0.5e-9   # after the switch closes: att and hold have shared their charge
 
 
 class FitError(Exception):
@@ -243,9 +244,13 @@ def fit_switch(w, vdd, params):
         crossed = np.nonzero(np.sign(gap) != np.sign(gap[0]))[0]
         approach = np.arange(len(gap)) < (crossed[0] if len(crossed) else len(gap))
         keep = approach & (np.abs(gap) > 1e-3)
-        tau, amplitude = exp_fit(span[keep], gap[keep])
+        tau, _ = exp_fit(span[keep], gap[keep])
         taus.append(tau)
-        shares.append((final + amplitude - h0) / (a0 - h0))
+        # the shared level, 0.5 ns after the switch closes: Ron with att's and hold's capacitance
+        # in series (about 15 ps) has equalised them, and the slower settling has barely begun;
+        # the exponential's value at the close would put it past hold
+        shared = 0.5 * (at("att", close + SHARE_AFTER) + at("hold", close + SHARE_AFTER))
+        shares.append((shared - h0) / (a0 - h0))
     p["tau_track_ns"] = 1e9 * float(np.mean(taus))
     p["share_att"] = float(np.mean(shares))
 

@@ -647,9 +647,17 @@ re-compensated buffer)
 Cause: on the 0.39 V falling track step of model_switch's period 7, out undershoots by 99 mV (MBST
 lifts o1 until f2 falls back), and att and hold pass their final value with it by 5.5 mV about
 12 ns into track; the fit took every point from 2 to 15 ns as one exponential. Fix: the fit takes
-the approach only, up to the first point on the far side. model_agree then read 0.014 mV and
-sndr_model 60.6 dB at tt (signoff sim development run). The track dynamics fitted from a real track
-step come with review V1 and V2 (signoff/pending).
+the approach only, up to the first point on the far side. The exponential's value at the close,
+which the fit took as the level that att and hold share, then fell past hold (share_att -0.02 at
+tt in the clean-clone `.ci/run` of commit 11ba3cb), because the settling is not one exponential: att and
+hold meet within 0.5 ns at about the middle of their two levels and then settle more slowly. Fix:
+the shared level is read 0.5 ns after the close: share_att 0.535 at tt. model_agree read 0.015 mV
+and sndr_model 60.5 dB at tt with either fit (signoff sim development runs). The track dynamics fitted from a real track
+step come with review V1 and V2 (signoff/pending). The model records of the same netlists
+(doc/model-records.md) show that they are needed: at ss_cold and fs_cold the model's pedestal is
+0.16 and 0.22 mV off the transistors', and its THD reads -66 and -63 dB against the transistors'
+-73.0 and -75.2 dB (run 8). Which of the model's fits causes it was not isolated; reading the shared
+level 0.5 ns after the close left both gaps as they were (0.159 and 0.220 mV).
 
 ## ls_top
 

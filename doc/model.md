@@ -101,48 +101,47 @@ The bench takes about 80 s at tt on one core, of which the chain's pedestal swee
 
 ## Results at tt
 
-These figures come from the model bench in run 7, the `.ci/run` of commit 3a66578 named in
-README.md: the model against the chain on transistors, with ls_switch, ls_holdcap and ls_clkdrv
-extracted from their layouts (capacitance only) and the other blocks schematic. The pedestal is the
-held output at the ADC instant less att 1 ns before hold begins, at the first hold of each rail
-level of the sweep.
+These figures come from the model bench in run 8, the `.ci/run` named in README.md: the model
+against the chain on transistors, with ls_switch, ls_holdcap and ls_clkdrv extracted from their
+layouts (capacitance only) and the other blocks schematic. The pedestal is the held output at the
+ADC instant less att 1 ns before hold begins, at the first hold of each rail level of the sweep.
 
 | switch input | chain (transistors) | model | gap |
 |---|---|---|---|
-| 0.20 V | -0.566 mV | -0.570 mV | -0.004 mV |
-| 0.25 V | -0.514 mV | -0.513 mV | +0.002 mV |
-| 0.30 V | -0.465 mV | -0.459 mV | +0.006 mV |
-| 0.35 V | -0.412 mV | -0.408 mV | +0.003 mV |
-| 0.40 V | -0.367 mV | -0.362 mV | +0.005 mV |
-| 0.45 V | -0.321 mV | -0.319 mV | +0.003 mV |
-| 0.50 V | -0.284 mV | -0.279 mV | +0.005 mV |
-| 0.55 V | -0.248 mV | -0.243 mV | +0.005 mV |
-| 0.60 V | -0.209 mV | -0.210 mV | -0.001 mV |
+| 0.20 V | -0.453 mV | -0.439 mV | +0.015 mV |
+| 0.25 V | -0.401 mV | -0.395 mV | +0.006 mV |
+| 0.30 V | -0.355 mV | -0.354 mV | +0.001 mV |
+| 0.35 V | -0.311 mV | -0.314 mV | -0.003 mV |
+| 0.40 V | -0.274 mV | -0.277 mV | -0.003 mV |
+| 0.45 V | -0.242 mV | -0.242 mV | +0.000 mV |
+| 0.50 V | -0.210 mV | -0.210 mV | +0.001 mV |
+| 0.55 V | -0.178 mV | -0.179 mV | -0.001 mV |
+| 0.60 V | -0.151 mV | -0.150 mV | +0.001 mV |
 
 | figure | value |
 |---|---|
-| ped_err_mv, over all 18 holds | 0.008 mV |
-| sndr_db, front end, noise estimated from .noise | 57.0 dB |
-| sndr_adc10_db, with an ideal 10-bit quantiser | 55.7 dB |
-| thd_model_db, without noise | -81.6 dB |
+| ped_err_mv, over all 18 holds | 0.015 mV |
+| sndr_db, front end, noise estimated from .noise | 60.5 dB |
+| sndr_adc10_db, with an ideal 10-bit quantiser | 58.3 dB |
+| thd_model_db, without noise | -75.0 dB |
 
-sndr_db misses the specification's stretch figure of 60 dB. The buffer's output noise estimate,
-201 uV rms (mostly between 120 and 250 MHz, where the closed loop peaks), outweighs the 43 uV of
-kT/C on hold. The SNDR is for an ADC that samples out with no band limit of its own.
+sndr_db meets the specification's stretch figure of 60 dB. The buffer's output noise estimate,
+126 uV rms from 10 kHz to 100 GHz with the ADC's 2 pF on out, still outweighs the 44 uV of kT/C on
+hold. The SNDR is for an ADC that samples out with no band limit of its own.
 
 | parameter | at tt | parameter | at tt |
 |---|---|---|---|
-| k_att | 0.50042 | buf_off_mv | -0.087 mV |
-| r_in_ohm | 2649 Ohm | buf_gain | 1.000005 |
-| tau_track_ns | 3.66 ns | buf_tau_ns | 2.70 ns |
-| tau_att_ns | 2.16 ns | buf_sr_rise, buf_sr_fall | 0.067, 0.116 V/ns |
-| kc_hold, kc_track | 0.460, 0.195 | t_wake_ns | 153.7 ns |
-| share_att | 0.423 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
-| c_hold_pf | 2.98 pF | leak0, leak1 | -6.52 pA, 8.45 pA/V |
-| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 42.6 uV |
-| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 201 uV |
-| toff0, toff1 | 95.8 ps, 53.7 ps/V | ft_ratio | 0.00398 |
-| ped0, ped1, ped2 | -0.268 mV, 0.900 mV/V, -0.735 mV/V2 | kick | 0.137 |
+| k_att | 0.50042 | buf_off_mv | -0.170 mV |
+| r_in_ohm | 2649 Ohm | buf_gain | 0.99998 |
+| tau_track_ns | 2.66 ns | buf_tau_ns | 4.00 ns |
+| tau_att_ns | 2.18 ns | buf_sr_rise, buf_sr_fall | 0.045, 0.089 V/ns |
+| kc_hold, kc_track | 0.465, 0.249 | t_wake_ns | 134.3 ns |
+| share_att | 0.535 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
+| c_hold_pf | 2.90 pF | leak0, leak1 | -8.74 pA, 11.3 pA/V |
+| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 44.4 uV |
+| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 126 uV |
+| toff0, toff1 | 99.3 ps, 94.8 ps/V | ft_ratio | 0.00322 |
+| ped0, ped1, ped2 | -0.102 mV, 0.744 mV/V, -0.438 mV/V2 | kick | 0.157 |
 
 ## Long records
 
