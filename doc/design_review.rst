@@ -12,7 +12,7 @@ every other block from its schematic; no figure here comes from the model, which
 model, the sequencer and ls_top added: ls_core's rows as in run 6, power, pd_current and the
 test-mode rows on ls_top with ls_seq as the kit's standard cells, the model's rows from the
 real-number model, and the sequencer's rows from Icarus and the OpenROAD flow. Every configuration
-ends SIGNOFF PASS in run 7. "Run 8" is ``.ci/run`` on a clean clone of commit 11ba3cb
+ends SIGNOFF PASS in run 7. "Run 8" is ``.ci/run`` on a clean clone of commit b3f2db3
 (2026-12-25), the same runs on the re-compensated buffer and the redrawn switch, with the buffer's
 own rows added (gain margin, load range, peaking, noise, pair margin at fs_hot, wake at 400 ns, out
 in power-down) and the feedthrough bench. In run 8 ls_switch, ls_holdcap and ls_clkdrv are

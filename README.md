@@ -38,7 +38,7 @@ read the droop on a test line. The datasheet (doc/datasheet.md) tells you how to
 
 ## Results
 
-"Run 8" is `.ci/run` on a clean clone of commit 11ba3cb (2026-12-25, 24 min 9 s on 8 cores, with an
+"Run 8" is `.ci/run` on a clean clone of commit b3f2db3 (2026-12-25, 22 min 59 s on 8 cores, with an
 empty HOME): `signoff run` of signoff/letsample.toml at the five corners of the lock (tt; ss_cold:
 ss, 1.62 V, -20 C; ss_hot: ss, 1.62 V, 105 C; ff_hot: ff, 1.98 V, 105 C; fs_cold: fs, 1.62 V,
 -20 C) with 30 fixed-seed mismatch samples where a row has them, and of the three drawn cells' own
@@ -103,15 +103,14 @@ ls_core level (circuit, model_agree), a dummy finger off the hold net (layout, L
 out of centroid (layout, pytest) and a hold count one clock short (logic, seq_bench).
 
 Records too long for CI are make targets whose results are committed: doc/model-records.md (the
-model at every corner, a 4,096-sample ramp and 8,192-sample spectra, on the netlists of commit
-28d27a1), doc/testmode-255.md (the test
-mode with hcnt 255 on ls_top, run on commit d05d454, before the attenuator's last resistor trim) and
-doc/crossings.md (each block's shortest bench at the corner crossings outside the lock, run on the
-netlists of commit 28d27a1). The design's
-failures, with cause and fix, are in doc/design-notes.md. What is not met, or not built yet, is
-listed in signoff/pending, which `make test` prints: the buffer's output noise (a binding own row,
-four attempts), the feedthrough and the buffer's offset sigma (stretch rows), the buffer's slew
-rate at ss_cold and its power budget, the attenuator's rail current at the ff_cold crossing,
+model at every corner, a 4,096-sample ramp and 8,192-sample spectra, on commit b3f2db3),
+doc/testmode-255.md (the test mode with hcnt 255 on ls_top, run on commit d05d454, before the
+attenuator's last resistor trim) and doc/crossings.md (each block's shortest bench at the corner
+crossings outside the lock, run on the netlists of commit 28d27a1, which b3f2db3 keeps). The
+design's failures, with cause and fix, are in doc/design-notes.md. What is not met, or not built
+yet, is listed in signoff/pending, which `make test` prints: the buffer's output noise (a binding
+own row, four attempts), the feedthrough and the buffer's offset sigma (stretch rows), the buffer's
+slew rate at ss_cold and its power budget, the attenuator's rail current at the ff_cold crossing,
 Magic's share of the shorted dummies, the hold-side residue at the sf_hot crossing, and what is not
 built yet: the layouts of ls_ota, ls_atten and ls_bias and the review findings L5, V1 to V5 and N2.
 

@@ -49,7 +49,7 @@ voltage on an analog test line, so that the hold droop can be read directly.
 
 ## Electrical characteristics
 
-Every figure comes from run 8, the `.ci/run` of commit 11ba3cb named in README.md, over the five
+Every figure comes from run 8, the `.ci/run` of commit b3f2db3 named in README.md, over the five
 corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C), ss_hot (ss, 1.62 V,
 105 C), ff_hot (ff, 1.98 V, 105 C) and fs_cold (fs, 1.62 V, -20 C). Min and max are taken over all
 five corners and every point of the bench, and typ is the tt value or its range over the bench's

@@ -10,11 +10,11 @@ Each line is one `signoff sim signoff/letsample.toml model --corner CORNER` run.
 
 | corner | ped_err_mv | sndr_db | sndr_adc10_db | thd_model_db | failure |
 |---|---|---|---|---|---|
-| tt | 0.01486 | 60.53 | 58.43 | -75.02 | |
-| ss_cold | 0.1586 | 60.82 | 58.23 | -66.09 | |
-| ss_hot | 0.01147 | 60.18 | 57.89 | -74.32 | |
-| ff_hot | 0.01528 | 58.66 | 55.79 | -80.02 | |
-| fs_cold | 0.2198 | 59.45 | 57.53 | -63 | |
+| tt | 0.01486 | 60.53 | 58.33 | -75.01 | |
+| ss_cold | 0.1587 | 60.8 | 58.13 | -66.08 | |
+| ss_hot | 0.01147 | 60.19 | 57.88 | -74.3 | |
+| ff_hot | 0.01528 | 58.66 | 55.46 | -80.01 | |
+| fs_cold | 0.2198 | 59.44 | 57.6 | -62.98 | |
 
 ## Long records at tt
 
@@ -24,10 +24,10 @@ Linearity: the rail ramps from 0.4 to 1.2 V over 4096 periods at 10 MS/s, withou
 |---|---|---|
 | linearity | held samples | 4095 |
 | linearity | gain, out over rail | 0.500784 |
-| linearity | offset at 0.2 V out | -0.257 mV |
+| linearity | offset at 0.2 V out | -0.256 mV |
 | linearity | largest deviation from the line | 0.0117 mV |
 | linearity | 10-bit codes never reached | 0 |
-| spectrum | SNDR, front end | 60.35 dB |
-| spectrum | SNDR with an ideal 10-bit quantiser | 57.99 dB |
-| spectrum | THD, harmonics 2 to 9 | -75.01 dB |
-| spectrum | SFDR | 75.09 dB |
+| spectrum | SNDR, front end | 60.36 dB |
+| spectrum | SNDR with an ideal 10-bit quantiser | 58.11 dB |
+| spectrum | THD, harmonics 2 to 9 | -75.00 dB |
+| spectrum | SFDR | 75.08 dB |
