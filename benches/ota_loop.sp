@@ -1,21 +1,12 @@
-letsample ota_loop: loop gain of the ls_ota buffer into its load, Tian's method
-* ls_ota in its unity-gain loop, biased by ls_bias, out loaded by the ADC's 2 pF (kit MIM) and by
-* ls_testgate towards the test line with the tester's 50 pF. The loop is broken at inn by vi (0 V,
-* in series from out to inn); ii injects current into inn. Two .ac runs (vi ac 1, then ii ac 1)
-* give the loop gain T by Tian's formula, with vp = v(inn) and ip = i(vi):
-*   T = -1 / (1 - 1 / (2 (ip1 vp2 - vp1 ip2) + vp1 + ip2)).
-* A third run drives inp with the loop closed and gives the closed-loop peaking.
-* Four cases for each load: out at 0.2 and 0.6 V (set by the DC at inp), test gate off and on.
-* Loads on out: the ADC's 2 pF, 0.1 pF (the ADC's switch open) and 4 pF, each as kit MIM.
-* Figures, four of each: pm_deg, gm_db and ugf_mhz (2 pF); pm_light_deg, gm_light_db (0.1 pF);
-* pm_heavy_deg, gm_heavy_db (4 pF); peak_db for all twelve cases. A case with no unity-gain
-* or -180 deg crossing, or with a failed measure, ends the run with status 1.
+letsample ota_loop: loop gain of ls_ota
 
+* bias the buffer in its unity-gain loop
 vdd vdd 0 {vdd}
 vpd pdi 0 0
 rpd pdi pd 100
 xbias pd pbias vdd 0 ls_bias
 xdut inp inn out pbias pd vdd 0 ls_ota
+* break the loop at inn: vi in series from out, ii into inn (Tian's method)
 vi inn out dc 0 ac 0
 ii 0 inn dc 0 ac 0
 * out's load: two kit MIM units, 22.2 um for the ADC's 2 pF
@@ -27,6 +18,7 @@ ven eni 0 dc 0
 ren eni en 100
 xtg out tline en vdd 0 ls_testgate
 ctester tline 0 50p
+* drive inp through 50 Ohm
 vin ini 0 dc 0.2 ac 0
 rin ini inp 50
 
@@ -60,7 +52,8 @@ foreach load 1 2 3
         alter ven dc = 0
       end
 
-      * break the loop: voltage injection, then current injection
+      * inject voltage, then current
+      * T = -1 / (1 - 1 / (2 (ip1 vp2 - vp1 ip2) + vp1 + ip2)), with vp = v(inn) and ip = i(vi).
       alter vin ac = 0
       alter vi ac = 1
       alter ii ac = 0
@@ -79,7 +72,8 @@ foreach load 1 2 3
       set fn = loop_gain_{$load}_{$gon}_{$vv}.txt
       wrdata $fn tdb tph
 
-      * margins: phase at the unity-gain crossing, gain at the -180 deg crossing
+      * read the margins
+      * A case with no unity-gain or -180 deg crossing ends the run with status 1.
       let fu = -1
       let phu = -1e30
       let f180 = -1
@@ -100,7 +94,7 @@ foreach load 1 2 3
         quit 1
       end
 
-      * close the loop and drive inp: peaking over the low-frequency gain
+      * close the loop and read the peaking
       alter ii ac = 0
       alter vin ac = 1
       ac dec 40 1k 10g
@@ -110,6 +104,7 @@ foreach load 1 2 3
       let pk = hmax - h0
       alter vin ac = 0
 
+      * print the case's figures
       echo "case: load case $load, out $vv V, test gate on = $gon"
       if $load = 1
         echo "pm_deg = $pmval"

@@ -1,14 +1,8 @@
-letsample ota_noise: output noise of the ls_ota buffer in its loop, an estimate from .noise
-* ls_ota in unity gain, biased by ls_bias, the ADC's 2 pF (kit MIM) directly on out with no
-* resistance between them, ls_testgate off towards the tester's 50 pF. inp is held by a noiseless
-* source at 0.2, 0.4 and 0.6 V. The noise at out is integrated from 10 kHz (the bin of a
-* 1,024-sample record at 10 MS/s) to 100 GHz, the widest band an ADC can fold in.
-* ngspice has no periodic noise analysis, so noise_uv is an estimate from .noise, one a level.
-* Checks that the kit's poly resistors make noise: a res_high_po of the buffer's kind on a kit
-* MIM alone must give kT/C (rnoise_ratio, measured over expected, within 10 %).
-* KLU gives wrong .noise results, so the sparse solver is selected.
+letsample ota_noise: output noise of ls_ota
+* select the sparse solver, because KLU gives wrong .noise results
 .options sparse
 
+* bias the buffer in unity gain, the ADC's 2 pF directly on out
 vdd vdd 0 {vdd}
 vpd pdi 0 0
 rpd pdi pd 100
@@ -16,10 +10,12 @@ xbias pd pbias vdd 0 ls_bias
 xdut inp out out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+* hold the test gate off towards the tester
 ven eni 0 dc 0
 ren eni en 100
 xtg out tline en vdd 0 ls_testgate
 ctester tline 0 50p
+* drive inp from a noiseless source
 vin inp 0 dc 0.4 ac 1
 
 * resistor check: 20 kOhm of res_high_po on 1 pF of MIM, beside a plain resistor on the same MIM;
@@ -49,7 +45,9 @@ else
   quit 1
 end
 
-* integrate the buffer's output noise at three input levels
+* integrate the output noise at three input levels
+* The band runs from 10 kHz (one bin of a 1,024-sample record at 10 MS/s) to 100 GHz. ngspice has
+* no periodic noise analysis, so each figure is an estimate from .noise.
 foreach vv 0.2 0.4 0.6
   alter vin dc = $vv
   destroy all

@@ -1,14 +1,10 @@
-letsample ota_pd: the ls_ota buffer's output and tail in power-down, from a transient
-* ls_ota in unity gain on its real load (the ADC's 2 pF as kit MIM, ls_testgate off into the
-* tester's 50 pF), biased by ls_bias, inp at 0.6 V through 50 Ohm (the far end, where out has
-* furthest to fall). pd is low until 1 us, so that out first sits at 0.6 V, then rises (100 Ohm,
-* 0.2 ns edge) and stays high to 4 us.
-* Figures: out_pd_mv, the largest |out| over the last 1 us; tail_pd_mv, the same for the pair's
-* tail. The run fails if out was not near 0.6 V before pd rose.
+letsample ota_pd: ls_ota in power-down
 
+* raise pd at 1 us through 100 Ohm
 vdd vdd 0 {vdd}
 vpd pdi 0 pwl(0 0 1u 0 1.0002u {vdd})
 rpd pdi pd 100
+* load the buffer as in the chain
 xbias pd pbias vdd 0 ls_bias
 xdut inp out out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
@@ -17,6 +13,7 @@ ven eni 0 0
 ren eni en 100
 xtg out tline en vdd 0 ls_testgate
 ctester tline 0 50p
+* hold inp at 0.6 V through 50 Ohm, where out has furthest to fall
 vin ini 0 0.6
 rin ini inp 50
 

@@ -1,4 +1,4 @@
-* ls_switch, extracted by Magic (a short case for letsample.layout_check)
+* a short case written for the layout_check tests in the form of a flat Magic netlist, with made-up values
 .subckt ls_switch att hold phi_m phi_d vss
 X0 att phi_m hold vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15
 X1 hold phi_d hold vss sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15
