@@ -50,7 +50,9 @@ blocks are schematic (xschem netlists with the kit's junction areas and estimate
 signoff's own table calls such a mixed netlist "the schematic". power, pd_current and the test-mode
 rows run on ls_top, with ls_seq as the kit's standard cells; every other transistor row runs on
 ls_core or on the block named. The model rows come from the real-number model, and the sequencer's
-rows from Icarus and the OpenROAD flow.
+rows from Icarus and the OpenROAD flow. A second `.ci/run`, of commit 466fc4b (which changes only
+comments in the benches and the headers of two test cases), gave every figure the same in
+23 min 9 s.
 
 | Row | Limit | tt (run 8) | Worst (run 8) | Source |
 |---|---|---|---|---|
