@@ -432,3 +432,26 @@ is listed in signoff/pending.
      - wake_400 (binding own row), startup
      - run 8: bias start from pd release 51 to 88 ns (budget 100); wake 372 ns at ss_cold (limit
        400)
+
+Review of run 8's documents and records
+---------------------------------------
+
+A reading of the datasheet, the model's guide and the model records of run 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 22 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Latest figure
+   * - D1
+     - tline parked differently for the two sequences misreads the droop rate, as the datasheet
+       allowed; it also misstated the reading gap and the model's built-in values
+     - minor
+     - one park for both sequences; run 8's gap; built-in values called older
+     - documents only
+     - run 8: gap 0.61 mV

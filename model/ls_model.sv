@@ -12,9 +12,9 @@ module ls_model (
     output real  tline
 );
 
-    // Parameters as the model bench fitted them at the typical corner (tt, 1.8 V, 27 C). A file
-    // named by +model_params=FILE, one "name value" pair a line, replaces any of them at time 0;
-    // +model_noise=0 or 1 then sets noise.
+    // Older values, not the tt fit: pass +model_params with the fit that `make model` writes. A
+    // file named by +model_params=FILE, one "name value" pair a line, replaces any of them at
+    // time 0; +model_noise=0 or 1 then sets noise.
     real k_att = 0.500001;              // att / rail at the pin
     real r_in_ohm = 2932.3;             // rail pin to vss through the attenuator
     real tau_track_ns = 3.948;          // att and hold together, switch closed

@@ -128,8 +128,7 @@ power-down at 105 C.
 The test mode lets a production tester read the hold droop without an ADC. You drive the rail to a
 known level, set hcnt[7:0] to the hold count in clocks, and raise test. The sequencer then samples
 the level once, holds it for the programmed count, closes the test gate onto tline and raises tdone.
-The test gate connects the buffer's output, never the hold node, so the hold node sees no tester
-load.
+The test gate connects the buffer's output, never the hold node, to the tester.
 
 | State | Length | Outputs | What happens |
 |---|---|---|---|
@@ -148,13 +147,13 @@ never rises again for the old sample.
 
 To read the droop rate, run two sequences with two hold counts, for example hcnt = 8 and hcnt = 40,
 and read tline 200 ns after tdone rises each time. The droop rate is the difference of the two
-readings over the difference of the hold times, (40 - 8) x 100 ns. Before the reading the line has
-had 1.8 us to settle from wherever your tester parked it (0 V or vdd), which is twice what 50 pF
-behind the test gate needs. Read the droop at 105 C, where the two readings differ by more than a
-millivolt. At 27 C they differ by only a few microvolts.
+readings over the difference of the hold times, (40 - 8) x 100 ns. Park the line at the same level
+before both sequences, because the gate's closing moves the hold node by an amount that depends on
+the park. Before the reading the line has had 1.8 us to settle from the park, which is twice what
+50 pF behind the test gate needs. Read the droop at 105 C, where the two readings differ by 0.61 mV
+(run 8, tt, ls_top). At 27 C they differ by only a few microvolts.
 
-In run 8 (tt, 105 C, ls_top) the two readings were 0.61 mV apart, and the droop rate from tline was
-within 0.98 % of out's own slope. The sequence started exactly 6 clocks after pd fell with test
+In run 8 the droop rate from tline was within 0.98 % of out's own slope. The sequence started exactly 6 clocks after pd fell with test
 already high, the hold lasted exactly 8 and 40 clocks, and tline was within 0.004 mV of out at the
 reading from either park. A run with hcnt 255 is recorded in doc/testmode-255.md. It ran on commit
 d05d454, before the attenuator's resistor segments were trimmed from 22.27 to 22.08 um, and was

@@ -21,8 +21,8 @@ ramps and long spectra.
 
 The timescale is 1 ns / 1 ps. Compile it with `iverilog -g2012`. Its parameters are read at time 0
 from the file named by `+model_params=FILE` (one `name value` pair a line, `#` for comments, an
-unknown name or a line that can't be read stops the run). Without the plusarg, the model uses the
-values fitted at tt that are written in it. `+model_noise=0` turns the noise off, and
+unknown name or a line that can't be read stops the run). Without the plusarg, the model uses older
+values written in it, not the tt fit. Pass +model_params with the fit that `make model` writes. `+model_noise=0` turns the noise off, and
 `+model_noise=1` turns it on (the default).
 
 ## Equations
