@@ -13,13 +13,15 @@ from letsample import measure
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
-# model_switch.sp: its periods
+# model_switch.sp: its periods. Period 0 is warm-up and not read: at the cold corners the buffer
+# is still slewing up from 0 V through its track, and its input pair moves hold by up to 0.8 mV.
 SWITCH_HOLDS = 15
-STEADY = [0, 1, 2, 3, 4, 5, 6, 7, 8]
+STEADY = [1, 2, 3, 4, 5, 6, 7, 8]
 SETTLING = [7, 8]
 RAMPS = [(9, 10), (11, 12), (13, 14)]
 HOLD_STEP = 6          # the rail steps in the hold of this period, 0.6 to 0.2 V at the switch
 SHARE_AFTER = 0.5e-9   # after the switch closes: att and hold have shared their charge
+RESIDUE_MISS_MV = 0.05  # the residue fit's largest miss on a steady hold
 
 
 class FitError(Exception):
@@ -165,7 +167,6 @@ def fit_switch(w, vdd, params):
     tracks = measure.hold_ends(t, w["phim"], vdd)
     clk_falls = measure.crossings(t, w["clk"], vdd / 2, "fall")
     clk_rises = measure.crossings(t, w["clk"], vdd / 2, "rise")
-    dummy_rises = measure.crossings(t, w["phid"], vdd / 2, "rise")
     if len(holds) != SWITCH_HOLDS:
         raise FitError(f"{len(holds)} holds in the switch run, {SWITCH_HOLDS} expected")
     p = {}
@@ -195,37 +196,9 @@ def fit_switch(w, vdd, params):
     p["ped0_mv"], p["ped1_mv_v"], p["ped2_mv_v2"] = (1e3 * float(c) for c in solution[:3])
     p["ft_ratio"] = float(solution[3])
     p["ped_fit_residual_mv"] = 1e3 * float(np.max(np.abs(np.array(rows) @ solution - values)))
-
-    # turn-off instant and buffer kick, from the ramps up and down through three levels. Just
-    # after the dummy's edge the held value gives the switch's own delay; at the ADC instant the
-    # buffer's kick has added to it. The kick's mean is taken from the difference, and the delay's
-    # change with the input from the ADC instant, which is what the ADC sees.
-    levels, early_delays, totals = [], [], []
-    for up, down in RAMPS:
-        early, late, slopes, refs = [], [], [], []
-        for k in (up, down):
-            h = holds[k]
-            slope = (at("att", h - 2e-9) - at("att", h - 12e-9)) / 10e-9
-            ref = at("att", h - 2e-9) + 2e-9 * slope
-            t_early = _after(dummy_rises, h) + 0.2e-9
-            early.append(at("hold", t_early) - ref - p["ft_ratio"] * (at("att", t_early) - ref))
-            a40 = at("att", h + measure.ADC_DELAY)
-            held = at("hold", h + measure.ADC_DELAY)
-            late.append(held - ref - p["ft_ratio"] * (a40 - ref)
-                        - droop_v(params, a40, held, measure.ADC_DELAY))
-            slopes.append(slope)
-            refs.append(ref)
-        if not slopes[0] > 1e6 > -1e6 > slopes[1]:
-            raise FitError(f"the ramps at {refs[0]:.3f} V are not one up and one down")
-        span = slopes[0] - slopes[1]
-        levels.append(0.5 * (refs[0] + refs[1]))
-        early_delays.append((early[0] - early[1]) / span)
-        totals.append((late[0] - late[1]) / span)
-    kick_delay = float(np.mean(totals) - np.mean(early_delays))
-    p["kick"] = 1e9 * kick_delay / params["buf_tau_ns"]
-    delays = [1e12 * (total - kick_delay) + p_ron(params, level) * params["c_hold_pf"]
-              for level, total in zip(levels, totals)]
-    (p["toff0_ps"], p["toff1_ps_v"]), _ = poly_fit(levels, delays, 1)
+    if p["ped_fit_residual_mv"] > RESIDUE_MISS_MV:
+        raise FitError(f"the residue fit misses a hold by {p['ped_fit_residual_mv']:.3f} mV: "
+                       "a hold it reads is not steady")
 
     # track: hold after the switch closes onto a settled att, periods 7 and 8
     taus, shares = [], []
@@ -273,6 +246,84 @@ def fit_switch(w, vdd, params):
     p["tau_att_ns"] = 1e9 * tau
     p["kc_hold"] = (a_final + amplitude - a_before) / (after_rail - before_rail)
     p["kc_track"] = p["kc_hold"] * p["share_att"]
+
+    # turn-off instant and buffer kick, from the ramps up and down through three levels
+    p.update(fit_turn_off(w, RAMPS, dict(params, **p), vdd))
+    return p
+
+
+def fit_turn_off(w, ramps, params, vdd):
+    """Turn-off instant and buffer kick from ramps up and down through the same levels (pairs of
+    hold indices in `ramps`, the rising ramp first). `params` must hold the clock path, divider,
+    track, feedthrough, leakage, hold capacitance, on-resistance and buffer lag already fitted.
+
+    Every held value is read against the model's own instant, the clock's fall plus t_hold, since
+    the model opens the switch from there. Just after the dummy's edge the held value gives the
+    switch's own delay, and at the ADC instant the buffer's kick has added to it. The kick's mean is
+    taken from the difference. toff0 is the delay at the ADC instant against att. Its change with
+    the input (toff1, toff2) is taken against the rail at the pin, made into att as the model makes
+    it, because the rail is what the model is given: the attenuator's own lag and the clock edge
+    both move with the input, and the model has neither."""
+    t = w["time"]
+
+    def at(name, instant):
+        return measure.value_at(t, w[name], instant)
+
+    holds = measure.hold_starts(t, w["phim"], vdd)
+    clk_falls = measure.crossings(t, w["clk"], vdd / 2, "fall")
+    dummy_rises = measure.crossings(t, w["phid"], vdd / 2, "rise")
+    if len(holds) <= max(max(pair) for pair in ramps):
+        raise FitError(f"{len(holds)} holds in the switch run, too few for its ramps")
+    k_att = params["k_att"]
+    track_lag = (k_att - params["kc_track"]) * 1e-9 * params["tau_track_ns"]
+
+    levels, early_delays, totals, totals_rail = [], [], [], []
+    for pair in ramps:
+        early, late, late_rail, slopes, slopes_rail, refs = [], [], [], [], [], []
+        for k in pair:
+            h = holds[k]
+            instant = _before(clk_falls, h) + 1e-9 * params["t_hold_ns"]
+
+            # att and the rail, each carried along its ramp to the model's instant
+            slope = (at("att", h - 2e-9) - at("att", h - 12e-9)) / 10e-9
+            ref = at("att", h - 2e-9) + (instant - h + 2e-9) * slope
+            rail_slope = (at("rail", h - 2e-9) - at("rail", h - 12e-9)) / 10e-9
+            rail = at("rail", h - 2e-9) + (instant - h + 2e-9) * rail_slope
+            ref_rail = k_att * rail - track_lag * rail_slope
+
+            # held just after the dummy's edge, and at the ADC instant
+            t_early = _after(dummy_rises, h) + 0.2e-9
+            early.append(at("hold", t_early) - ref - params["ft_ratio"] * (at("att", t_early) - ref))
+            a40 = at("att", h + measure.ADC_DELAY)
+            held = at("hold", h + measure.ADC_DELAY)
+            droop = droop_v(params, a40, held, measure.ADC_DELAY)
+            late.append(held - ref - params["ft_ratio"] * (a40 - ref) - droop)
+            late_rail.append(held - ref_rail - params["ft_ratio"] * (a40 - ref_rail) - droop)
+            slopes.append(slope)
+            slopes_rail.append(k_att * rail_slope)
+            refs.append(ref)
+        if not slopes[0] > 1e6 > -1e6 > slopes[1]:
+            raise FitError(f"the ramps at {refs[0]:.3f} V are not one up and one down")
+        levels.append(0.5 * (refs[0] + refs[1]))
+        early_delays.append((early[0] - early[1]) / (slopes[0] - slopes[1]))
+        totals.append((late[0] - late[1]) / (slopes[0] - slopes[1]))
+        totals_rail.append((late_rail[0] - late_rail[1]) / (slopes_rail[0] - slopes_rail[1]))
+    return turn_off_fit(levels, early_delays, totals, totals_rail, params)
+
+
+def turn_off_fit(levels, early_delays, totals, totals_rail, params):
+    """kick and toff0 to toff2 from the delays (s) that the ramps read at each level: just after
+    the dummy's edge and at the ADC instant against att, and at the ADC instant against the rail.
+    The model's hold lags att by Ron CH in track, so that lag is added back to the delay."""
+    if not len(levels) == len(early_delays) == len(totals) == len(totals_rail) == 3:
+        raise FitError(f"{len(levels)} ramp levels, 3 expected")
+    kick_delay = float(np.mean(totals) - np.mean(early_delays))
+    p = {"kick": 1e9 * kick_delay / params["buf_tau_ns"]}
+    lags = [p_ron(params, level) * params["c_hold_pf"] for level in levels]
+    delays = [1e12 * (total - kick_delay) + lag for total, lag in zip(totals, lags)]
+    delays_rail = [1e12 * (total - kick_delay) + lag for total, lag in zip(totals_rail, lags)]
+    (toff0, p["toff1_ps_v"], p["toff2_ps_v2"]), _ = poly_fit(levels, delays_rail, 2)
+    p["toff0_ps"] = toff0 + float(np.mean(delays) - np.mean(delays_rail))
     return p
 
 

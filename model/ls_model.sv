@@ -31,6 +31,7 @@ module ls_model (
     real t_hold_ns = 1.327;             // control fall to hold begins (phi_m through vdd/2)
     real toff0_ps = 84.81;              // switch opens this long after hold begins, at 0.4 V
     real toff1_ps_v = 55.03;            // and moves with the input by this much a volt
+    real toff2_ps_v2 = 0.0;             // and bends with it
     real ped0_mv = -0.3621;             // charge residue on hold at 0.4 V
     real ped1_mv_v = 1.292;             // its slope
     real ped2_mv_v2 = -1.11;            // its curvature
@@ -132,6 +133,7 @@ module ls_model (
             else if (name == "t_hold_ns") t_hold_ns = value;
             else if (name == "toff0_ps") toff0_ps = value;
             else if (name == "toff1_ps_v") toff1_ps_v = value;
+            else if (name == "toff2_ps_v2") toff2_ps_v2 = value;
             else if (name == "ped0_mv") ped0_mv = value;
             else if (name == "ped1_mv_v") ped1_mv_v = value;
             else if (name == "ped2_mv_v2") ped2_mv_v2 = value;
@@ -326,9 +328,10 @@ module ls_model (
     // Hold: phi_m falls t_hold_ns after the control; the switch opens at its threshold, which
     // moves with the input
     always @(negedge ctl) begin
-        real t_open;
+        real t_open, x;
         advance();
-        t_open = t_hold_ns + 1e-3 * (toff0_ps + toff1_ps_v * (v_att - 0.4));
+        x = v_att - 0.4;
+        t_open = t_hold_ns + 1e-3 * (toff0_ps + toff1_ps_v * x + toff2_ps_v2 * x * x);
         if (t_open < 0.0) t_open = 0.0;
         fork
             begin

@@ -179,6 +179,74 @@ def test_switch_fit_refuses_a_run_without_holds():
         modelfit.fit_switch(w, 1.8, {})
 
 
+def ramp_run(drift_ps_v=-20.0, lead_ps_v=-30.0, toff=(90.0, 50.0, 200.0), kick_ps=600.0,
+             down=True):
+    """A switch run of six ramp holds through 0.25, 0.4 and 0.55 V, up then down. The clock falls
+    at 50.25 ns into each period and the model's instant is 1.5 ns later; phi_m crosses drift_ps_v
+    a volt from it, the dummy 0.3 ns after phi_m. att leads the model's own att (k_att = 0.5,
+    kc_track = 0.25, tau_track = 2 ns) by lead_ps_v a volt. hold lags att by Ron CH in track,
+    is held toff (ps, ps/V, ps/V2) after the instant, and the kick adds kick_ps of slope 5 ns into
+    the hold."""
+    dt = 0.02e-9
+    t = np.arange(0.0, 600e-9, dt)
+    vdd = 1.8
+    w = {name: np.zeros_like(t) for name in ("clk", "phim", "phid", "rail", "att", "hold")}
+    ron = {"ron0_ohm": 10.0, "ron1_ohm_v": 20.0, "ron2_ohm_v2": 100.0}
+    for j, (level, sign) in enumerate([(0.25, 1), (0.25, -1), (0.4, 1), (0.4, -1), (0.55, 1),
+                                       (0.55, -1)]):
+        if not down:
+            sign = 1
+        span = (t >= j * 100e-9) & (t < (j + 1) * 100e-9)
+        tt = t[span]
+        fall = j * 100e-9 + 50.25e-9
+        instant = fall + 1.5e-9
+        x = level - 0.4
+        begins = instant + 1e-12 * drift_ps_v * x
+        rail_slope = sign * 6e6
+        rail = level / 0.5 + rail_slope * (tt - instant)
+        att = 0.5 * rail - 0.5e-9 * rail_slope + 1e-12 * lead_ps_v * x * 0.5 * rail_slope
+        att_slope = 0.5 * rail_slope
+        lag = 1e-12 * 3.0 * (ron["ron0_ohm"] + ron["ron1_ohm_v"] * x + ron["ron2_ohm_v2"] * x * x)
+        t_open = instant + 1e-12 * (toff[0] + toff[1] * x + toff[2] * x * x)
+        held = np.interp(t_open, tt, att) - lag * att_slope
+        hold = np.where(tt < t_open, att - lag * att_slope, held)
+        hold = hold + np.where(tt > begins + 5e-9, 1e-12 * kick_ps * att_slope, 0.0)
+        w["clk"][span] = vdd * np.clip((fall - tt) / 0.5e-9 + 0.5, 0, 1) * (tt > j * 100e-9 + 1e-9)
+        w["phim"][span] = vdd * np.clip((begins - tt) / 0.2e-9 + 0.5, 0, 1)
+        w["phid"][span] = vdd * np.clip((tt - begins - 0.3e-9) / 0.2e-9 + 0.5, 0, 1)
+        w["rail"][span] = rail
+        w["att"][span] = att
+        w["hold"][span] = hold
+    w["time"] = t
+    params = dict(ron, k_att=0.5, kc_track=0.25, tau_track_ns=2.0, t_hold_ns=1.5, ft_ratio=0.0,
+                  leak0_pa=0.0, leak1_pa_v=0.0, c_hold_pf=3.0, buf_tau_ns=4.0)
+    return w, params
+
+
+def test_turn_off_fit_known_answer():
+    # the shape from the rail: the clock edge's drift is read from the model's instant, and att's
+    # lead adds to toff1; the level from att; the kick from the late less the early delay
+    w, params = ramp_run()
+    p = modelfit.fit_turn_off(w, [(0, 1), (2, 3), (4, 5)], params, 1.8)
+    assert p["kick"] == pytest.approx(0.15, abs=1e-4)
+    assert p["toff0_ps"] == pytest.approx(90.0, abs=0.1)
+    assert p["toff1_ps_v"] == pytest.approx(20.0, abs=0.5)
+    assert p["toff2_ps_v2"] == pytest.approx(200.0, abs=5.0)
+    # without the lead and the drift the delay is the switch's own
+    w, params = ramp_run(drift_ps_v=0.0, lead_ps_v=0.0)
+    p = modelfit.fit_turn_off(w, [(0, 1), (2, 3), (4, 5)], params, 1.8)
+    assert p["toff1_ps_v"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_turn_off_fit_refuses_ramps_one_way():
+    w, params = ramp_run(down=False)
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_turn_off(w, [(0, 1), (2, 3), (4, 5)], params, 1.8)
+    w, params = ramp_run()
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_turn_off(w, [(0, 1), (2, 3), (4, 6)], params, 1.8)
+
+
 # ---- the bench's reading of the chain's sweep --------------------------------------------
 
 def test_sweep_stimulus_reads_the_pedestal_deck():
