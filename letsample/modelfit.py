@@ -13,8 +13,8 @@ from letsample import measure
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
-# model_switch.sp: its periods. Period 0 is warm-up and not read: at the cold corners the buffer
-# is still slewing up from 0 V through its track, and its input pair moves hold by up to 0.8 mV.
+# model_switch.sp: its periods. Period 0 is warm-up and is not read. At the cold corners the
+# buffer still slews up from 0 V through its track, and its input pair moves hold by up to 0.8 mV.
 SWITCH_HOLDS = 15
 STEADY = [1, 2, 3, 4, 5, 6, 7, 8]
 SETTLING = [7, 8]
@@ -262,7 +262,7 @@ def fit_turn_off(w, ramps, params, vdd):
     switch's own delay, and at the ADC instant the buffer's kick has added to it. The kick's mean is
     taken from the difference. toff0 is the delay at the ADC instant against att. Its change with
     the input (toff1, toff2) is taken against the rail at the pin, made into att as the model makes
-    it, because the rail is what the model is given: the attenuator's own lag and the clock edge
+    it, because the rail is what the model is given. The attenuator's own lag and the clock edge
     both move with the input, and the model has neither."""
     t = w["time"]
 

@@ -31,7 +31,7 @@ module ls_model (
     real t_hold_ns = 1.327;             // control fall to hold begins (phi_m through vdd/2)
     real toff0_ps = 84.81;              // switch opens this long after hold begins, at 0.4 V
     real toff1_ps_v = 55.03;            // and moves with the input by this much a volt
-    real toff2_ps_v2 = 0.0;             // and bends with it
+    real toff2_ps_v2 = 0.0;             // its curvature
     real ped0_mv = -0.3621;             // charge residue on hold at 0.4 V
     real ped1_mv_v = 1.292;             // its slope
     real ped2_mv_v2 = -1.11;            // its curvature

@@ -224,8 +224,8 @@ def ramp_run(drift_ps_v=-20.0, lead_ps_v=-30.0, toff=(90.0, 50.0, 200.0), kick_p
 
 
 def test_turn_off_fit_known_answer():
-    # the shape from the rail: the clock edge's drift is read from the model's instant, and att's
-    # lead adds to toff1; the level from att; the kick from the late less the early delay
+    # The clock edge's drift is read from the model's instant, and att's lead adds to toff1. toff0
+    # comes from att, and the kick from the late less the early delay.
     w, params = ramp_run()
     p = modelfit.fit_turn_off(w, [(0, 1), (2, 3), (4, 5)], params, 1.8)
     assert p["kick"] == pytest.approx(0.15, abs=1e-4)
