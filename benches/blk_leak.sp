@@ -35,7 +35,7 @@ vih_lo hold_lo holdc_lo 0
 xch_lo holdc_lo 0 ls_holdcap
 * the hold node's real load: the buffer (ls_ota in unity gain, out on the ADC's 2 pF of kit MIM),
 * on the switch side of the ammeter, so that its input's leakage is counted too
-xota_lo hold_lo out_lo out_lo pbias pd vdd 0 ls_ota
+xota_lo hold_lo fb_lo fb_lo out_lo pbias pd vdd 0 ls_ota
 xcadc_lo1 out_lo 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_lo2 out_lo 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
@@ -43,7 +43,7 @@ xatt_hi rr_hi att_hi pd vdd 0 ls_atten
 xsw_hi att_hi hold_hi phim_hi phid_hi 0 ls_switch
 vih_hi hold_hi holdc_hi 0
 xch_hi holdc_hi 0 ls_holdcap
-xota_hi hold_hi out_hi out_hi pbias pd vdd 0 ls_ota
+xota_hi hold_hi fb_hi fb_hi out_hi pbias pd vdd 0 ls_ota
 xcadc_hi1 out_hi 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_hi2 out_hi 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 

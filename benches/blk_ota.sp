@@ -2,8 +2,8 @@ letsample blk_ota: ls_ota as a unity-gain follower, follower error, open-loop ga
 * ls_ota with its real load (the ADC's 2 pF as kit MIM, ls_testgate off into the tester's
 * 50 pF), biased by ls_bias. inp is driven through 50 Ohm with 1 ns edges: 0.2 V until 1 us,
 * 0.6 V until 2 us, then 0.2 V again; each level is held 1 us, the error is read over its
-* last 0.2 us. The loop out -> inn runs through vbrk (0 V): in .ac it injects in series, and
-* at 1 Hz, where inn draws no current, -v(out)/v(inn) is the open-loop gain.
+* last 0.2 us. The loop fb -> inn runs through vbrk (0 V): in .ac it injects in series, and
+* at 1 Hz, where inn draws no current, -v(fb)/v(inn) is the open-loop gain.
 * Figures: ferr_mv (0.2 V, then 0.6 V), a0_db (out at 0.2 V, then 0.6 V),
 * sr_vus (rising, then falling: the steepest slope of out in the 0.4 V step), p_ota_mw (ls_ota alone),
 * pair_margin_mv (Vds - Vdsat of M1, then M2, with 0.2 V in).
@@ -15,26 +15,26 @@ vmeas vdd vdd_ota 0
 vpd pdi 0 0
 rpd pdi pd 100
 xbias pd pbias vdd 0 ls_bias
-xdut inp inn out pbias pd vdd_ota 0 ls_ota
-vbrk inn out dc 0 ac 1
+xdut inp inn fb out pbias pd vdd_ota 0 ls_ota
+vbrk inn fb dc 0 ac 1
 * ADC input: 2 pF of kit MIM (two 1 pF units stand for it)
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 * test gate off (en through 100 Ohm), the tester's 50 pF on the test line
 ven eni 0 0
 ren eni en 100
-xtg out tline en vdd 0 ls_testgate
+xtg fb tline en vdd 0 ls_testgate
 ctester tline 0 50p
 vin ini 0 dc 0.2 pwl(0 0.2 1u 0.2 1.001u 0.6 2u 0.6 2.001u 0.2 3u 0.2)
 rin ini inp 50
 
 .control
-save out inp inn vmeas#branch vdd
+save out fb inp inn vmeas#branch vdd
 let a0_lo = -1e30
 let a0_hi = -1e30
 op
 ac dec 5 1 10
-let a0_lo = db(-v(out)[0]/v(inn)[0])
+let a0_lo = db(-v(fb)[0]/v(inn)[0])
 * read the pair's margin at 0.2 V in
 let pm1 = 1000*(abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let pm2 = 1000*(abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -43,7 +43,7 @@ echo "pair_margin_mv = $&pm2"
 alter vin dc = 0.6
 op
 ac dec 5 1 10
-let a0_hi = db(-v(out)[0]/v(inn)[0])
+let a0_hi = db(-v(fb)[0]/v(inn)[0])
 alter vin dc = 0.2
 tran 0.2n 3u
 let ferr = (v(out)-v(inp))*1000

@@ -28,9 +28,9 @@ xch_3 hold_3 0 ls_holdcap
 * biased by one ls_bias with pd low through 100 Ohm
 xbias pd pbias vdd 0 ls_bias
 rpdn pd 0 100
-xota_1 hold_1 out_1 out_1 pbias pd vdd 0 ls_ota
-xota_2 hold_2 out_2 out_2 pbias pd vdd 0 ls_ota
-xota_3 hold_3 out_3 out_3 pbias pd vdd 0 ls_ota
+xota_1 hold_1 fb_1 fb_1 out_1 pbias pd vdd 0 ls_ota
+xota_2 hold_2 fb_2 fb_2 out_2 pbias pd vdd 0 ls_ota
+xota_3 hold_3 fb_3 fb_3 out_3 pbias pd vdd 0 ls_ota
 xcadc_11 out_1 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_12 out_1 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_21 out_2 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1

@@ -43,7 +43,7 @@ xatt_a railr_a att_a pd vdd 0 ls_atten
 xsw_a att_a hold_a phim_a phid_a 0 ls_switch
 xch_a hold_a 0 ls_holdcap
 * the hold node's real load: the buffer (ls_ota in unity gain, out on the ADC's 2 pF of kit MIM)
-xota_a hold_a out_a out_a pbias pd vdd 0 ls_ota
+xota_a hold_a fb_a fb_a out_a pbias pd vdd 0 ls_ota
 xcadc_a1 out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_a2 out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
@@ -51,7 +51,7 @@ xcadc_a2 out_a 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xatt_p railr_p att_p pd vdd 0 ls_atten
 xsw_p att_p hold_p phim_p phid_p 0 ls_switch
 xch_p hold_p 0 ls_holdcap
-xota_p hold_p out_p out_p pbias pd vdd 0 ls_ota
+xota_p hold_p fb_p fb_p out_p pbias pd vdd 0 ls_ota
 xcadc_p1 out_p 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_p2 out_p 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcx_p att_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
@@ -60,7 +60,7 @@ xcx_p att_p 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
 xatt_m railr_m att_m pd vdd 0 ls_atten
 xsw_m att_m hold_m phim_m phid_m 0 ls_switch
 xch_m hold_m 0 ls_holdcap
-xota_m hold_m out_m out_m pbias pd vdd 0 ls_ota
+xota_m hold_m fb_m fb_m out_m pbias pd vdd 0 ls_ota
 xcadc_m1 out_m 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_m2 out_m 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcx_m hold_m 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1

@@ -16,11 +16,11 @@ xbias pd pbias vdd 0 ls_bias
 * buffer and its loads
 vin in_s 0 dc 0.4 pwl(0 0.4 100n 0.4 140n 0.52 200n 0.52 201n 0.2 300n 0.2 301n 0.6)
 rin in_s inp 50
-xota inp out out pbias pd vdd 0 ls_ota
+xota inp fb fb out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 rtgen tgen 0 100
-xtg out tline tgen vdd 0 ls_testgate
+xtg fb tline tgen vdd 0 ls_testgate
 ctester tline 0 50p
 
 * test gate on, between two stiff levels

@@ -27,7 +27,7 @@ xcg clk z z pd m d vdd 0 ls_clkgen
 xcd m d phi_m phi_d vdd 0 ls_clkdrv
 xatt rail att pd vdd 0 ls_atten
 xsw att hold phi_m phi_d 0 ls_switch
-xota hold out out pbias pd vdd 0 ls_ota
+xota hold fb fb out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 .ends leakcopy

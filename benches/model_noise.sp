@@ -33,17 +33,17 @@ xcd m d phi_m phi_d vdd 0 ls_clkdrv
 xatt rail att pd vdd 0 ls_atten
 xsw att hold phi_m phi_d 0 ls_switch
 xch hold 0 ls_holdcap
-xota hold out out pbias pd vdd 0 ls_ota
+xota hold fb fb out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 
 * buffer
 vin in_b 0 dc 0.4 ac 1
-xotab in_b outb outb pbias pd vdd 0 ls_ota
+xotab in_b fbb fbb outb pbias pd vdd 0 ls_ota
 xcadcb1 outb 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadcb2 outb 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 rtgen tgen 0 100
-xtg outb tline tgen vdd 0 ls_testgate
+xtg fbb tline tgen vdd 0 ls_testgate
 ctester tline 0 50p
 
 * hold capacitance, the hold node biased through a noiseless 1 GOhm
@@ -54,7 +54,7 @@ xcdh mh dh phim_h phid_h vdd 0 ls_clkdrv
 vatth att_h 0 dc 0.4
 xswh att_h hold_h phim_h phid_h 0 ls_switch
 xchh hold_h 0 ls_holdcap
-xotah hold_h outh outh pbias pd vdd 0 ls_ota
+xotah hold_h fbh fbh outh pbias pd vdd 0 ls_ota
 xcadch1 outh 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadch2 outh 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 vholdh hb_s 0 dc 0.4

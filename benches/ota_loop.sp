@@ -5,18 +5,18 @@ vdd vdd 0 {vdd}
 vpd pdi 0 0
 rpd pdi pd 100
 xbias pd pbias vdd 0 ls_bias
-xdut inp inn out pbias pd vdd 0 ls_ota
-* break the loop at inn: vi in series from out, ii into inn (Tian's method)
-vi inn out dc 0 ac 0
+xdut inp inn fb out pbias pd vdd 0 ls_ota
+* break the loop at inn: vi in series from fb, ii into inn (Tian's method)
+vi inn fb dc 0 ac 0
 ii 0 inn dc 0 ac 0
-* out's load: two kit MIM units, 22.2 um for the ADC's 2 pF
+* out's load, after RISO: two kit MIM units, 22.2 um for the ADC's 2 pF
 .param wload1=22.2 wload2=22.2
 xcload1 out 0 sky130_fd_pr__cap_mim_m3_1 W={wload1} L={wload1} MF=1 m=1
 xcload2 out 0 sky130_fd_pr__cap_mim_m3_1 W={wload2} L={wload2} MF=1 m=1
 * test gate: en through 100 Ohm (0 V, or vdd), the tester's 50 pF on the test line
 ven eni 0 dc 0
 ren eni en 100
-xtg out tline en vdd 0 ls_testgate
+xtg fb tline en vdd 0 ls_testgate
 ctester tline 0 50p
 * drive inp through 50 Ohm
 vin ini 0 dc 0.2 ac 0
@@ -25,7 +25,7 @@ rin ini inp 50
 .control
 set wr_singlescale
 set wr_vecnames
-save inn out inp vi#branch vdd
+save inn fb inp vi#branch vdd
 op
 let vddv = v(vdd)
 set vddval = $&vddv
@@ -94,11 +94,11 @@ foreach load 1 2 3
         quit 1
       end
 
-      * close the loop and read the peaking
+      * close the loop and read the peaking at fb
       alter ii ac = 0
       alter vin ac = 1
       ac dec 40 1k 10g
-      let hdb = db(v(out)/v(inp))
+      let hdb = db(v(fb)/v(inp))
       let h0 = hdb[0]
       let hmax = vecmax(hdb)
       let pk = hmax - h0

@@ -7,13 +7,13 @@ vdd vdd 0 {vdd}
 vpd pdi 0 0
 rpd pdi pd 100
 xbias pd pbias vdd 0 ls_bias
-xdut inp out out pbias pd vdd 0 ls_ota
+xdut inp fb fb out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 * hold the test gate off towards the tester
 ven eni 0 dc 0
 ren eni en 100
-xtg out tline en vdd 0 ls_testgate
+xtg fb tline en vdd 0 ls_testgate
 ctester tline 0 50p
 * drive inp from a noiseless source
 vin inp 0 dc 0.4 ac 1

@@ -6,12 +6,12 @@ vpd pdi 0 pwl(0 0 1u 0 1.0002u {vdd})
 rpd pdi pd 100
 * load the buffer as in the chain
 xbias pd pbias vdd 0 ls_bias
-xdut inp out out pbias pd vdd 0 ls_ota
+xdut inp fb fb out pbias pd vdd 0 ls_ota
 xcadc1 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadc2 out 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 ven eni 0 0
 ren eni en 100
-xtg out tline en vdd 0 ls_testgate
+xtg fb tline en vdd 0 ls_testgate
 ctester tline 0 50p
 * hold inp at 0.6 V through 50 Ohm, where out has furthest to fall
 vin ini 0 0.6

@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vpda pdai 0 pwl(0 {vdd} 500n {vdd} 500.2n 0)
 rpda pdai pda 100
 xbiasa pda pbiasa vdd 0 ls_bias
-xotaa inpa outa outa pbiasa pda vdd 0 ls_ota
+xotaa inpa fba fba outa pbiasa pda vdd 0 ls_ota
 xcadca1 outa 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadca2 outa 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 vina inai 0 0.4
@@ -27,7 +27,7 @@ vddr vddr 0 pwl(0 0 10n 0 110n {vdd})
 vpdb pdbi 0 0
 rpdb pdbi pdb 100
 xbiasb pdb pbiasb vddr 0 ls_bias
-xotab inpb outb outb pbiasb pdb vddr 0 ls_ota
+xotab inpb fbb fbb outb pbiasb pdb vddr 0 ls_ota
 xcadcb1 outb 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadcb2 outb 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 vinb inbi 0 0.4

@@ -15,7 +15,7 @@ vpd pdi 0 0
 rpd pdi pd 100
 
 xbiasr pd pbiasr vdd 0 ls_bias
-xotar inpr outr outr pbiasr pd vdd 0 ls_ota
+xotar inpr fbr fbr outr pbiasr pd vdd 0 ls_ota
 xcadcr1 outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadcr2 outr 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 vinr inri 0 0.4
@@ -25,7 +25,7 @@ vmonr mdr 0 0.6
 
 vdda vdda 0 pwl(0 0 0.5u 0 1.5u {vdd})
 xbiasa pd pbiasa vdda 0 ls_bias
-xotaa inpa outa outa pbiasa pd vdda 0 ls_ota
+xotaa inpa fba fba outa pbiasa pd vdda 0 ls_ota
 xcadca1 outa 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadca2 outa 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 vina inai 0 0.4
@@ -35,7 +35,7 @@ vmona mda 0 0.6
 
 vddb vddb 0 pwl(0 0 0.5u 0 10.5u {vdd})
 xbiasb pd pbiasb vddb 0 ls_bias
-xotab inpb outb outb pbiasb pd vddb 0 ls_ota
+xotab inpb fbb fbb outb pbiasb pd vddb 0 ls_ota
 xcadcb1 outb 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 xcadcb2 outb 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 vinb inbi 0 0.4

@@ -1,8 +1,8 @@
 * ls_core: letsample's analog chain, the level above the xschem leaf cells (hand-written).
 *
 * rail -> ls_atten (halves it) -> att -> ls_switch (main on phi_m, half-width dummy on phi_d)
-*      -> hold (ls_holdcap, 2 pF MIM) -> ls_ota as a unity-gain buffer -> out (the ADC's 2 pF)
-*                                                      out -> ls_testgate (test_sw) -> tline
+*      -> hold (ls_holdcap, 2 pF MIM) -> ls_ota, unity gain at fb -> out (the ADC's 2 pF)
+*                                             fb -> ls_testgate (test_sw) -> tline
 * clk / seq_track / seq_en / pd -> ls_clkgen -> m, d -> ls_clkdrv -> phi_m, phi_d
 * pd -> ls_bias -> pbias -> ls_ota; pd -> ls_atten (opens the divider's foot)
 *
@@ -18,6 +18,6 @@ xch    hold vss                              ls_holdcap
 xcg    clk seq_track seq_en pd m d vdd vss   ls_clkgen
 xcd    m d phi_m phi_d vdd vss               ls_clkdrv
 xbias  pd pbias vdd vss                      ls_bias
-xota   hold out out pbias pd vdd vss         ls_ota
-xtg    out tline test_sw vdd vss             ls_testgate
+xota   hold fb fb out pbias pd vdd vss       ls_ota
+xtg    fb tline test_sw vdd vss              ls_testgate
 .ends ls_core

@@ -16,6 +16,9 @@ T {+} -55 -50 0 0 0.2 0.2 {}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
 L 7 -80 -20 -60 -20 {}
 T {-} -55 -30 0 0 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=fb dir=out}
+L 7 20 20 80 20 {}
+T {fb} 55 23 0 1 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
 L 7 60 0 80 0 {}
 T {out} 55 -17 0 1 0.2 0.2 {}
