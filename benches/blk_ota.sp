@@ -1,11 +1,12 @@
 letsample blk_ota: ls_ota as a unity-gain follower, follower error, open-loop gain, slew rate, power
-* ls_ota with its real load (the ADC's 2 pF as kit MIM, ls_testgate off into the tester's
-* 50 pF), biased by ls_bias. inp is driven through 50 Ohm with 1 ns edges: 0.2 V until 1 us,
+* ls_ota with its real load (the ADC's 2 pF as kit MIM on out, ls_testgate off on fb into the
+* tester's 50 pF), biased by ls_bias. inp is driven through 50 Ohm with 1 ns edges: 0.2 V until 1 us,
 * 0.6 V until 2 us, then 0.2 V again; each level is held 1 us, the error is read over its
 * last 0.2 us. The loop fb -> inn runs through vbrk (0 V): in .ac it injects in series, and
 * at 1 Hz, where inn draws no current, -v(fb)/v(inn) is the open-loop gain.
 * Figures: ferr_mv (0.2 V, then 0.6 V), a0_db (out at 0.2 V, then 0.6 V),
-* sr_vus (rising, then falling: the steepest slope of out in the 0.4 V step), p_ota_mw (ls_ota alone),
+* sr_vus (rising, then falling: fb's mean slope from 20 to 80 % of the 0.4 V step; sr_out_vus the same
+* at out, after RISO), p_ota_mw (ls_ota alone),
 * pair_margin_mv (Vds - Vdsat of M1, then M2, with 0.2 V in).
 
 .option reltol=1e-5
@@ -49,14 +50,26 @@ tran 0.2n 3u
 let ferr = (v(out)-v(inp))*1000
 let ferr_lo = -1e30
 let ferr_hi = -1e30
-let dout = deriv(v(out))
-let srr = -1e30
-let srf = 1e30
+let t20r = 1e30
+let t80r = 1e30
+let t20f = 1e30
+let t80f = 1e30
+let o20r = 1e30
+let o80r = 1e30
+let o20f = 1e30
+let o80f = 1e30
 let iota = -1e30
 meas tran ferr_lo avg ferr from=0.8u to=1u
 meas tran ferr_hi avg ferr from=1.8u to=2u
-meas tran srr max dout from=1u to=1.1u
-meas tran srf min dout from=2u to=2.1u
+* time the middle of each step: the steepest slope would read the input edge's feedthrough
+meas tran t20r when v(fb)=0.28 rise=1 td=1u
+meas tran t80r when v(fb)=0.52 rise=1 td=1u
+meas tran t20f when v(fb)=0.52 fall=1 td=2u
+meas tran t80f when v(fb)=0.28 fall=1 td=2u
+meas tran o20r when v(out)=0.28 rise=1 td=1u
+meas tran o80r when v(out)=0.52 rise=1 td=1u
+meas tran o20f when v(out)=0.52 fall=1 td=2u
+meas tran o80f when v(out)=0.28 fall=1 td=2u
 meas tran iota avg i(vmeas) from=0.5u to=2u
 meas tran vddv avg v(vdd) from=0.5u to=2u
 if ferr_lo > -1e29
@@ -83,18 +96,27 @@ else
   echo "error: a measurement failed (a0_hi > -1e29)"
   quit 1
 end
-if srr > -1e29
-  let sr_r = srr/1e6
+if t20r < 1e29 & t80r < 1e29
+  let sr_r = 0.24/(t80r - t20r)/1e6
   echo "sr_vus = $&sr_r"
 else
-  echo "error: a measurement failed (srr > -1e29)"
+  echo "error: a measurement failed (t20r < 1e29 & t80r < 1e29)"
   quit 1
 end
-if srf < 1e29
-  let sr_f = -srf/1e6
+if t20f < 1e29 & t80f < 1e29
+  let sr_f = 0.24/(t80f - t20f)/1e6
   echo "sr_vus = $&sr_f"
 else
-  echo "error: a measurement failed (srf < 1e29)"
+  echo "error: a measurement failed (t20f < 1e29 & t80f < 1e29)"
+  quit 1
+end
+if o20r < 1e29 & o80r < 1e29 & o20f < 1e29 & o80f < 1e29
+  let so_r = 0.24/(o80r - o20r)/1e6
+  let so_f = 0.24/(o80f - o20f)/1e6
+  echo "sr_out_vus = $&so_r"
+  echo "sr_out_vus = $&so_f"
+else
+  echo "error: a measurement failed (o20r < 1e29 & o80r < 1e29 & o20f < 1e29 & o80f < 1e29)"
   quit 1
 end
 if iota > -1e29
