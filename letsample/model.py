@@ -114,7 +114,7 @@ def block_fits(folder, vdd, temp):
                                     expect(leak, "hold_v", 2, "model_leak"),
                                     expect(leak, "leak_pa", 2, "model_leak")))
     buffer = decks["model_buffer"]
-    table = read_table(os.path.join(folder, "model_buffer.txt"), ["pdv", "inpv", "outv"])
+    table = read_table(os.path.join(folder, "model_buffer.txt"), ["pdv", "inpv", "fbv", "outv"])
     params.update(modelfit.fit_buffer(expect(buffer, "vin_v", 5, "model_buffer"),
                                       expect(buffer, "ferr_mv", 5, "model_buffer"),
                                       expect(buffer, "rtg_ohm", 5, "model_buffer"), table, vdd))

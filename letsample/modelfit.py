@@ -74,8 +74,20 @@ def droop_v(params, v_att, v_hold, span_s):
     return current * span_s / (1e-12 * params["c_hold_pf"])
 
 
+def step_time_ns(step, gap, sr, tau):
+    """The model's time at fb, in ns, from a step of `step` V to `gap` V left, with slew rate sr
+    (V/ns) and lag tau (ns): a straight slew down to sr tau, then an exponential."""
+    knee = sr * tau
+    if step <= knee:
+        return tau * math.log(step / gap)
+    if gap >= knee:
+        return (step - gap) / sr
+    return (step - knee) / sr + tau * math.log(knee / gap)
+
+
 def fit_buffer(levels, ferr_mv, rtg_ohm, w, vdd):
-    """Buffer and test gate from model_buffer.sp: its operating points and its transient."""
+    """Buffer and test gate from model_buffer.sp: its operating points and its transient. The
+    buffer's loop is read at fb, and RISO's pole from out against fb."""
     if not len(levels) == len(ferr_mv) == len(rtg_ohm) == 5:
         raise FitError(f"{len(levels)} buffer levels, {len(ferr_mv)} errors and {len(rtg_ohm)} "
                        "test-gate resistances, 5 of each expected")
@@ -88,44 +100,57 @@ def fit_buffer(levels, ferr_mv, rtg_ohm, w, vdd):
     if min(rtg_ohm) <= 0:
         raise FitError("a test-gate resistance is not positive")
 
-    t, vin, vout = w["time"], w["inpv"], w["outv"]
+    missing = [name for name in ("time", "inpv", "fbv", "outv", "pdv") if name not in w]
+    if missing:
+        raise FitError(f"the buffer run has no {', '.join(missing)}")
+    t, vin, vfb, vout = w["time"], w["inpv"], w["fbv"], w["outv"]
+
+    def at(v, instant):
+        return measure.value_at(t, v, instant)
 
     def target(v):
         return p["buf_gain"] * (v - 0.4) + 0.4 + 1e-3 * off
 
-    # ramp lag: inp rises at 3 mV/ns from 100 to 140 ns
-    slope = (measure.value_at(t, vin, 138e-9) - measure.value_at(t, vin, 128e-9)) / 10e-9
+    # ramp lags: inp rises at 3 mV/ns from 100 to 140 ns, fb lags its target, out lags fb
+    slope = (at(vin, 138e-9) - at(vin, 128e-9)) / 10e-9
     if slope <= 1e6:
         raise FitError(f"the buffer's input ramp is {slope * 1e-6:.3f} mV/ns, 3 expected")
-    lag = target(measure.value_at(t, vin, 138e-9)) - measure.value_at(t, vout, 138e-9)
-    p["buf_tau_ns"] = 1e9 * lag / slope
+    p["buf_tau_ns"] = 1e9 * (target(at(vin, 138e-9)) - at(vfb, 138e-9)) / slope
     if not 0.1 < p["buf_tau_ns"] < 50:
-        raise FitError(f"the buffer's ramp lag gives {p['buf_tau_ns']:.3f} ns")
+        raise FitError(f"the buffer's ramp lag at fb gives {p['buf_tau_ns']:.3f} ns")
+    fb_slope = (at(vfb, 138e-9) - at(vfb, 128e-9)) / 10e-9
+    if not fb_slope > 0.5 * slope:
+        raise FitError(f"fb rises {fb_slope * 1e-6:.3f} mV/ns on the ramp, 3 expected")
+    p["tau_out_ns"] = 1e9 * (at(vfb, 138e-9) - at(vout, 138e-9)) / fb_slope
+    if not 0.1 < p["tau_out_ns"] < 50:
+        raise FitError(f"out's ramp lag behind fb gives {p['tau_out_ns']:.3f} ns")
 
-    # slew: the steepest slopes of the steps at 200 ns (down) and 300 ns (up)
-    rate = np.gradient(vout, t)
-    fall = (t > 200e-9) & (t < 240e-9)
-    rise = (t > 300e-9) & (t < 340e-9)
-    p["buf_sr_fall_v_ns"] = -1e-9 * float(np.min(rate[fall]))
-    p["buf_sr_rise_v_ns"] = 1e-9 * float(np.max(rate[rise]))
-    if min(p["buf_sr_fall_v_ns"], p["buf_sr_rise_v_ns"]) <= 0:
-        raise FitError("the buffer's output did not move in a slew step")
+    # slew: fb's mean slope from 20 to 80 % of the steps at 200 ns (down) and 300 ns (up). The
+    # steepest slope would read the input edge's feedthrough, and out's would read RISO's pole.
+    for name, edge, direction in (("buf_sr_fall_v_ns", 200e-9, "fall"),
+                                  ("buf_sr_rise_v_ns", 300e-9, "rise")):
+        before, after = at(vfb, edge - 1e-9), at(vfb, edge + 99e-9)
+        step = after - before
+        if (step > 0) != (direction == "rise") or abs(step) < 0.2:
+            raise FitError(f"fb moves {1e3 * step:.1f} mV in the {direction} step, 400 mV expected")
+        window = (t > edge) & (t < edge + 99e-9)
+        times = [measure.crossings(t[window], vfb[window], before + share * step, direction)
+                 for share in (0.2, 0.8)]
+        if not all(times):
+            raise FitError(f"fb does not cross 20 and 80 % of the {direction} step")
+        p[name] = 0.6 * abs(step) / (1e9 * (times[1][0] - times[0][0]))
 
-    # wake: the first time after pd falls from which out stays within 0.2 mV of its end
+    # wake: the first time after pd falls from which fb stays within 0.2 mV of its end, less
+    # the model's own time at fb to rise from 0 V to there
     releases = measure.crossings(t, w["pdv"], vdd / 2, "fall")
     if len(releases) != 1:
         raise FitError(f"{len(releases)} pd releases in the buffer run, 1 expected")
-    final = vout[-1]
-    outside = np.nonzero((t > releases[0]) & (np.abs(vout - final) > 0.2e-3))[0]
+    final = vfb[-1]
+    outside = np.nonzero((t > releases[0]) & (np.abs(vfb - final) > 0.2e-3))[0]
     if len(outside) == 0 or outside[-1] == len(t) - 1:
-        raise FitError("the buffer's output never settles after pd falls")
+        raise FitError("the buffer's fb never settles after pd falls")
     t_valid = 1e9 * (t[outside[-1] + 1] - releases[0])
-    sr = p["buf_sr_rise_v_ns"]
-    tau = p["buf_tau_ns"]
-    step = abs(final)
-    own = tau * math.log(max(min(step, sr * tau) / 0.2e-3, 1.0))
-    if step > sr * tau:
-        own += (step - sr * tau) / sr
+    own = step_time_ns(max(abs(final), 0.2e-3), 0.2e-3, p["buf_sr_rise_v_ns"], p["buf_tau_ns"])
     p["t_wake_ns"] = max(t_valid - own, 0.0)
     return p
 

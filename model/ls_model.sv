@@ -40,9 +40,10 @@ module ls_model (
     real leak1_pa_v = 8.194;            // its growth with att less hold
     real buf_off_mv = -0.1169;          // buffer offset at 0.4 V out
     real buf_gain = 0.99999247;         // buffer gain, hold to out
-    real buf_tau_ns = 3.31;             // buffer lag on a ramp, first order
-    real buf_sr_rise_v_ns = 0.05122;    // buffer slew rate, rising
+    real buf_tau_ns = 3.31;             // buffer lag at fb on a ramp, first order
+    real buf_sr_rise_v_ns = 0.05122;    // buffer slew rate at fb, rising
     real buf_sr_fall_v_ns = 0.0811;     // and falling
+    real tau_out_ns = 2.42;             // RISO times out's load (1.2 kOhm, 2.02 pF), an estimate
     real t_wake_ns = 78.92;             // bias and buffer start-up after pd falls
     real rtg0_ohm = 421.0;              // test gate on-resistance at 0.4 V
     real rtg1_ohm_v = 594.0;            // its slope
@@ -60,7 +61,7 @@ module ls_model (
     localparam real SLOPE_NS = 1.0;
 
     // State
-    real v_att, v_hold, v_out, v_tline;
+    real v_att, v_hold, v_fb, v_out, v_tline;
     real seg_t0, seg_t1, seg_r0, seg_slope, t_rail;
     real att_slope;
     real t_last;
@@ -94,6 +95,14 @@ module ls_model (
 
     function automatic real buf_target(input real v);
         return buf_gain * (v - 0.4) + 0.4 + 1e-3 * buf_off_mv;
+    endfunction
+
+    // The part of a gap at fb, decaying with buf_tau_ns, that out shows t ns later through its
+    // own pole
+    function automatic real out_share(input real t);
+        if ($abs(buf_tau_ns - tau_out_ns) < 1e-6 * tau_out_ns)
+            return t / tau_out_ns * $exp(-t / tau_out_ns);
+        return buf_tau_ns / (buf_tau_ns - tau_out_ns) * ($exp(-t / buf_tau_ns) - $exp(-t / tau_out_ns));
     endfunction
 
     function automatic real normal();
@@ -145,6 +154,7 @@ module ls_model (
             else if (name == "buf_tau_ns") buf_tau_ns = value;
             else if (name == "buf_sr_rise_v_ns") buf_sr_rise_v_ns = value;
             else if (name == "buf_sr_fall_v_ns") buf_sr_fall_v_ns = value;
+            else if (name == "tau_out_ns") tau_out_ns = value;
             else if (name == "t_wake_ns") t_wake_ns = value;
             else if (name == "rtg0_ohm") rtg0_ohm = value;
             else if (name == "rtg1_ohm_v") rtg1_ohm_v = value;
@@ -161,7 +171,8 @@ module ls_model (
         end
         $fclose(fd);
         if (tau_track_ns <= 0 || tau_att_ns <= 0 || c_hold_pf <= 0 || buf_tau_ns <= 0
-            || buf_sr_rise_v_ns <= 0 || buf_sr_fall_v_ns <= 0 || c_tester_pf <= 0 || tick_ns <= 0)
+            || tau_out_ns <= 0 || buf_sr_rise_v_ns <= 0 || buf_sr_fall_v_ns <= 0
+            || c_tester_pf <= 0 || tick_ns <= 0)
             $fatal(1, "ls_model: %s: a time constant, capacitance, slew rate or tick is not positive", path);
         $display("ls_model: %0d parameters from %s", count, path);
     endtask
@@ -187,7 +198,7 @@ module ls_model (
 
     // Bring every node up to now
     task automatic advance();
-        real span, dt, t_bend, target, e, sr, t_slew, tau_tl, att_before;
+        real span, dt, t_bend, target, e, sr, t_slew, span_slew, ramp, tau_tl, att_before;
         span = $realtime - t_last;
         dt = span;
         att_before = v_att;
@@ -209,44 +220,55 @@ module ls_model (
                 + 1e-9 * (leak0_pa + leak1_pa_v * (v_att - v_hold)) * dt / c_hold_pf;
         end
 
-        // buffer: slew-limited first order, off in power-down and until it wakes
+        // buffer: fb lags its target in first order within the slew rates, and out follows fb
+        // through RISO's pole. Both are off in power-down and until the buffer wakes.
         if (down || !awake) begin
+            v_fb = 0.0;
             v_out = 0.0;
         end else if (dt > 0.0) begin
             target = buf_target(v_hold) + buf_noise;
-            e = target - v_out;
+            e = target - v_fb;
             sr = (e > 0) ? buf_sr_rise_v_ns : buf_sr_fall_v_ns;
             t_slew = ($abs(e) - sr * buf_tau_ns) / sr;
-            if (t_slew > dt) begin
-                v_out = v_out + ((e > 0) ? sr : -sr) * dt;
-            end else begin
-                if (t_slew > 0) begin
-                    e = ((e > 0) ? sr : -sr) * buf_tau_ns;
-                    dt = dt - t_slew;
-                end
-                v_out = target - e * $exp(-dt / buf_tau_ns);
+
+            // slew: fb ramps, out follows the ramp
+            if (t_slew > 0) begin
+                span_slew = (t_slew < dt) ? t_slew : dt;
+                ramp = (e > 0) ? sr : -sr;
+                v_out = v_fb + ramp * (span_slew - tau_out_ns)
+                    + (v_out - v_fb + ramp * tau_out_ns) * $exp(-span_slew / tau_out_ns);
+                v_fb = v_fb + ramp * span_slew;
+                dt = dt - span_slew;
+            end
+
+            // settle: fb's gap decays, out follows it
+            if (dt > 0) begin
+                e = target - v_fb;
+                v_out = target + (v_out - target) * $exp(-dt / tau_out_ns) - e * out_share(dt);
+                v_fb = target - e * $exp(-dt / buf_tau_ns);
             end
         end
 
-        // test line: out through the test gate into the tester; it stays where it is while the
+        // test line: fb through the test gate into the tester; it stays where it is while the
         // gate is off or the buffer is not awake
         if (test_sw === 1'b1 && !down && awake && span > 0.0) begin
-            tau_tl = 1e-3 * rtg_ohm(v_out) * c_tester_pf;
-            v_tline = v_out + (v_tline - v_out) * $exp(-span / tau_tl);
+            tau_tl = 1e-3 * rtg_ohm(v_fb) * c_tester_pf;
+            v_tline = v_fb + (v_tline - v_fb) * $exp(-span / tau_tl);
         end
 
         out = v_out;
         tline = v_tline;
     endtask
 
-    // Switch opens: sample att, with the residue, the buffer's kick and kT/C noise; the
-    // buffer's noise for this hold is drawn after its lag is taken
+    // Switch opens: sample att, with the residue, the buffer's kick and kT/C noise. The kick
+    // takes the lag at fb, where the input pair sees the loop's error. The buffer's noise for
+    // this hold is drawn after it.
     task automatic open_switch();
         real lag;
         advance();
         if (!closed) return;
         closed = 1'b0;
-        lag = (awake && !down) ? buf_target(v_hold) + buf_noise - v_out : 0.0;
+        lag = (awake && !down) ? buf_target(v_hold) + buf_noise - v_fb : 0.0;
         v_hold = v_hold + residue_v(v_hold) + kick * lag;
         if (noise != 0.0) begin
             v_hold = v_hold + 1e-6 * sigma_ktc_uv * normal();
@@ -285,7 +307,8 @@ module ls_model (
         phi_m = 1'b0;
         awake = (pd !== 1'b1);
         t_release = 0.0;
-        v_out = awake ? buf_target(v_hold) : 0.0;
+        v_fb = awake ? buf_target(v_hold) : 0.0;
+        v_out = v_fb;
         out = v_out;
     end
 

@@ -123,51 +123,120 @@ def test_noise_fit_needs_noisy_resistors():
             modelfit.fit_noise(45.8, 243.0, wrong, 2.99, r_in, 27.0)
 
 
-def buffer_run(tau_ns, rise, fall, wake_ns):
-    """A slew-limited first-order follower on the buffer deck's stimulus, 0.01 ns steps."""
-    t = np.arange(0, 1400e-9, 0.01e-9)
-    inp = np.interp(t, [0, 100e-9, 140e-9, 200e-9, 201e-9, 300e-9, 301e-9, 1400e-9],
-                    [0.4, 0.4, 0.52, 0.52, 0.2, 0.2, 0.6, 0.6])
+def buffer_run(tau_ns, rise, fall, wake_ns, tau_out_ns=2.5):
+    """A slew-limited first-order fb behind the target of inp (FERR's offset and gain) and out one
+    pole behind fb, on the buffer deck's stimulus, 0.01 ns steps, each step exact for an input that
+    moves in a straight line."""
+    h = 0.01
+    t = np.arange(0, 1400e-9, h * 1e-9)
+    inp = np.interp(t, [0, 100e-9, 140e-9, 160e-9, 161e-9, 200e-9, 201e-9, 300e-9, 301e-9, 1400e-9],
+                    [0.34, 0.34, 0.46, 0.46, 0.6, 0.6, 0.2, 0.2, 0.6, 0.6])
+    target = 1.00001 * (inp - 0.4) + 0.4 - 0.12e-3
     pdv = np.where((t > 400.1e-9) & (t < 900.1e-9), 1.8, 0.0)
+    fb = np.empty_like(t)
     out = np.empty_like(t)
-    v = 0.4
-    dt = t[1] - t[0]
-    for i, (x, p) in enumerate(zip(inp, pdv)):
-        if p > 0.9 or 900.1e-9 < t[i] < 900.1e-9 + wake_ns * 1e-9:
-            v = 0.0
+    v = u = target[0]
+    decay, decay_out = math.exp(-h / tau_ns), math.exp(-h / tau_out_ns)
+    for i in range(len(t)):
+        if pdv[i] > 0.9 or 900.1e-9 < t[i] < 900.1e-9 + wake_ns * 1e-9:
+            v_next = 0.0
         else:
-            step = (x - v) / tau_ns * 0.01
-            v += float(np.clip(step, -fall * 0.01, rise * 0.01))
-        out[i] = v
-    return {"time": t, "inpv": inp, "outv": out, "pdv": pdv}
+            x0, x1 = target[i - 1] if i else target[0], target[i]
+            s = (x1 - x0) / h
+            v_next = x1 - s * tau_ns + (v - x0 + s * tau_ns) * decay
+            v_next = v + float(np.clip(v_next - v, -fall * h, rise * h))
+        s = (v_next - v) / h
+        u = v_next - s * tau_out_ns + (u - v + s * tau_out_ns) * decay_out
+        if v_next == 0.0 and v == 0.0:
+            u = 0.0
+        v = v_next
+        fb[i], out[i] = v, u
+    return {"time": t, "inpv": inp, "fbv": fb, "outv": out, "pdv": pdv}
+
+
+LEVELS = [0.2, 0.3, 0.4, 0.5, 0.6]
+FERR = [-0.12 + 0.01 * (v - 0.4) for v in LEVELS]
+RTG = [420 + 600 * (v - 0.4) for v in LEVELS]
+
+
+def model_slope(step, sr, tau):
+    """The model's mean slope at fb from 20 to 80 % of a step, in V/ns."""
+    return 0.6 * step / (modelfit.step_time_ns(step, 0.2 * step, sr, tau)
+                         - modelfit.step_time_ns(step, 0.8 * step, sr, tau))
+
+
+def test_step_time_known_answer():
+    # a step that slews down to the knee (sr tau), then settles
+    assert modelfit.step_time_ns(0.4, 0.2e-3, 0.05, 3.0) == pytest.approx(
+        (0.4 - 0.15) / 0.05 + 3.0 * math.log(0.15 / 0.2e-3))
+    # below the knee it is a plain exponential, above it a plain slew
+    assert modelfit.step_time_ns(0.1, 0.05, 0.05, 3.0) == pytest.approx(3.0 * math.log(2.0))
+    assert modelfit.step_time_ns(0.4, 0.2, 0.05, 3.0) == pytest.approx(4.0)
 
 
 def test_buffer_fit_known_answer():
     w = buffer_run(3.0, 0.05, 0.08, 80.0)
-    levels = [0.2, 0.3, 0.4, 0.5, 0.6]
-    ferr = [-0.12 + 0.01 * (v - 0.4) for v in levels]
-    rtg = [420 + 600 * (v - 0.4) for v in levels]
-    p = modelfit.fit_buffer(levels, ferr, rtg, w, 1.8)
+    p = modelfit.fit_buffer(LEVELS, FERR, RTG, w, 1.8)
     assert p["buf_off_mv"] == pytest.approx(-0.12)
     assert p["buf_gain"] == pytest.approx(1.00001)
     assert p["rtg1_ohm_v"] == pytest.approx(600.0)
-    assert p["buf_tau_ns"] == pytest.approx(3.0, rel=0.02)
-    assert p["buf_sr_rise_v_ns"] == pytest.approx(0.05, rel=0.02)
-    assert p["buf_sr_fall_v_ns"] == pytest.approx(0.08, rel=0.02)
-    assert p["t_wake_ns"] == pytest.approx(80.0, abs=2.0)
-    # rise and fall swapped show as swapped
-    q = modelfit.fit_buffer(levels, ferr, rtg, buffer_run(3.0, 0.08, 0.05, 80.0), 1.8)
-    assert q["buf_sr_rise_v_ns"] == pytest.approx(0.08, rel=0.02)
-    assert q["buf_sr_fall_v_ns"] == pytest.approx(0.05, rel=0.02)
+    assert p["buf_tau_ns"] == pytest.approx(3.0, rel=1e-3)
+    assert p["tau_out_ns"] == pytest.approx(2.5, rel=1e-3)
+    # the slew rates are the mean slopes from 20 to 80 %, which the lag's tail slows
+    assert p["buf_sr_rise_v_ns"] == pytest.approx(model_slope(0.4, 0.05, 3.0), rel=1e-3)
+    assert p["buf_sr_fall_v_ns"] == pytest.approx(model_slope(0.4, 0.08, 3.0), rel=1e-3)
+    assert p["buf_sr_rise_v_ns"] < 0.05
+    # the model's own rise to the band, at the fitted slew rate, is taken off the wake
+    own = [modelfit.step_time_ns(0.6 - 0.12e-3, 0.2e-3, sr, 3.0)
+           for sr in (0.05, p["buf_sr_rise_v_ns"])]
+    assert p["t_wake_ns"] == pytest.approx(80.0 + own[0] - own[1], abs=0.2)
+    # slews that reach below 20 % of the step read as themselves; rise and fall swapped show
+    # as swapped
+    q = modelfit.fit_buffer(LEVELS, FERR, RTG, buffer_run(3.0, 0.025, 0.02, 80.0), 1.8)
+    assert q["buf_sr_rise_v_ns"] == pytest.approx(0.025, rel=1e-3)
+    assert q["buf_sr_fall_v_ns"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_buffer_fit_two_poles_known_answer():
+    # RISO's pole slower than the loop, and the two poles equal: each lag is read apart
+    for tau, tau_out in ((3.3, 4.0), (3.0, 3.0)):
+        p = modelfit.fit_buffer(LEVELS, FERR, RTG, buffer_run(tau, 0.05, 0.08, 80.0, tau_out), 1.8)
+        assert p["buf_tau_ns"] == pytest.approx(tau, rel=1e-3)
+        assert p["tau_out_ns"] == pytest.approx(tau_out, rel=1e-3)
+        assert p["buf_sr_rise_v_ns"] == pytest.approx(model_slope(0.4, 0.05, tau), rel=1e-3)
+        own = [modelfit.step_time_ns(0.6 - 0.12e-3, 0.2e-3, sr, tau)
+               for sr in (0.05, p["buf_sr_rise_v_ns"])]
+        assert p["t_wake_ns"] == pytest.approx(80.0 + own[0] - own[1], abs=0.2)
 
 
 def test_buffer_fit_refuses_a_dead_buffer():
     w = buffer_run(3.0, 0.05, 0.08, 80.0)
-    w["outv"] = np.full_like(w["outv"], 0.4)
+    w["fbv"] = np.full_like(w["fbv"], 0.4)
     with pytest.raises(modelfit.FitError):
-        modelfit.fit_buffer([0.2, 0.3, 0.4, 0.5, 0.6], [0] * 5, [400] * 5, w, 1.8)
+        modelfit.fit_buffer(LEVELS, [0] * 5, [400] * 5, w, 1.8)
     with pytest.raises(modelfit.FitError):
         modelfit.fit_buffer([0.2, 0.3, 0.4], [0] * 3, [400] * 3, w, 1.8)
+
+
+def test_buffer_fit_refuses_a_missing_or_garbled_fb():
+    w = buffer_run(3.0, 0.05, 0.08, 80.0)
+    del w["fbv"]
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer(LEVELS, FERR, RTG, w, 1.8)
+    # out printed in fb's place: no pole between them
+    w = buffer_run(3.0, 0.05, 0.08, 80.0)
+    w["fbv"] = w["outv"].copy()
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer(LEVELS, FERR, RTG, w, 1.8)
+    w = buffer_run(3.0, 0.05, 0.08, 80.0)
+    w["fbv"][13000:14000] = np.nan
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer(LEVELS, FERR, RTG, w, 1.8)
+    # a step that stops short
+    w = buffer_run(3.0, 0.05, 0.08, 80.0)
+    w["fbv"][(w["time"] > 300e-9) & (w["time"] < 399e-9)] = 0.25
+    with pytest.raises(modelfit.FitError):
+        modelfit.fit_buffer(LEVELS, FERR, RTG, w, 1.8)
 
 
 def test_switch_fit_refuses_a_run_without_holds():
@@ -325,7 +394,8 @@ module test_mode;
         test_sw = 1'b1;
         #1600 $display("tline_on %.6f out %.6f", tline, out);
         test_sw = 1'b0; seq_en = 1'b0;
-        #500 $display("tline_off %.6f out %.6f", tline, out);
+        // read out at the ADC instant of the clock's holds, after fb and out have both settled
+        #530 $display("tline_off %.6f out %.6f", tline, out);
         pd = 1'b1;
         #300 $display("pd_out %.6f", out);
         pd = 1'b0;
@@ -355,3 +425,46 @@ def test_model_test_mode(tmp_path):
     # power-down turns the buffer off; it wakes and tracks again after release
     assert lines["pd_out"][0] == 0.0
     assert lines["woken_out"][0] == pytest.approx(0.601, abs=1e-4)
+
+
+TWO_POLE_BENCH = """
+`timescale 1ns/1ps
+module two_pole;
+    real rail = 0.8;
+    logic clk = 1'b0, pd = 1'b0, seq_en = 1'b1, seq_track = 1'b1, test_sw = 1'b0;
+    real out, tline;
+    ls_model dut (.rail(rail), .clk(clk), .pd(pd), .seq_en(seq_en), .seq_track(seq_track),
+                  .test_sw(test_sw), .out(out), .tline(tline));
+    initial begin
+        #1000 seq_track = 1'b0;
+        #1.25;
+        repeat (12) begin
+            $display("out %.3f %.9f", $realtime - 1001.25, out);
+            #1;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("tau_fb, tau_out", [(3.3, 2.4), (3.0, 3.0)])
+def test_model_two_poles_known_answer(tmp_path, tau_fb, tau_out):
+    # the residue's 1 mV step on hold reaches out through fb's lag and then RISO's pole; out is
+    # read a quarter of a nanosecond after each tick
+    params = dict(IDEAL, k_att=0.5, t_hold_ns=1.0, buf_tau_ns=tau_fb, tau_out_ns=tau_out)
+    (tmp_path / "two_pole.sv").write_text(TWO_POLE_BENCH)
+    (tmp_path / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in params.items()))
+    subprocess.run(["iverilog", "-g2012", "-o", "tp.vvp", "two_pole.sv",
+                    os.path.join(ROOT, "model", "ls_model.sv")], cwd=tmp_path, check=True)
+    proc = subprocess.run(["vvp", "-n", "tp.vvp", "+model_params=params.txt"], cwd=tmp_path,
+                          check=True, capture_output=True, text=True)
+    rows = [line.split()[1:] for line in proc.stdout.splitlines() if line.startswith("out ")]
+    assert len(rows) == 12
+    for since, out in rows:
+        t = float(since)
+        if tau_fb == tau_out:
+            left = (1 + t / tau_out) * math.exp(-t / tau_out)
+        else:
+            left = (tau_fb * math.exp(-t / tau_fb) - tau_out * math.exp(-t / tau_out)) / (tau_fb - tau_out)
+        assert float(out) == pytest.approx(0.4 + 1e-3 * (1 - left), abs=2e-9)
