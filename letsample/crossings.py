@@ -31,6 +31,8 @@ BENCHES = [
     ("blk_clk", "ls_clkgen, ls_clkdrv"),
     ("blk_ota", "ls_ota"),
     ("ota_loop", "ls_ota"),
+    ("ota_noise", "ls_ota"),
+    ("adc_kick", "ls_ota's RISO"),
     ("startup", "ls_bias"),
     ("blk_testgate", "ls_testgate"),
     ("pedestal", "the chain"),
