@@ -145,9 +145,10 @@ def write_doc(results, records, record_failure):
         "## The model bench at each corner",
         "",
         "Each line is one `signoff sim signoff/letsample.toml model --corner CORNER` run. The "
-        "specification compares the model with the transistors at tt only (model_agree, at most "
-        "0.5 mV, and the stretch row sndr_model, at least 60 dB); the other corners are recorded "
-        "here. sndr_db is the front end alone and sndr_adc10_db adds an ideal 10-bit quantiser "
+        "specification compares the model's pedestal with the transistors' at tt only (model_agree, "
+        "at most 0.5 mV), and the stretch rows sndr_model (tt) and sndr_model_corners (every "
+        "corner) hold sndr_db to at least 60 dB. "
+        "sndr_db is the front end alone and sndr_adc10_db adds an ideal 10-bit quantiser "
         "over 0.2 to 0.6 V (1,024 samples, 497 cycles); thd_model_db is the model without noise.",
         "",
         "| corner | ped_err_mv | sndr_db | sndr_adc10_db | thd_model_db | failure |",

@@ -10,16 +10,16 @@ read the droop on a test line. The datasheet (doc/datasheet.md) tells you how to
 ## Block diagram
 
 ```
-          ls_atten                ls_switch                ls_holdcap        ls_ota (unity gain)
- rail --+--R1--+-- att --------- main, 12 x 10 um (phi_m) --+-- hold --+-------(+)\
-        +--C1--+                                            |          CH 2 pF     >--+-- out --> ADC 2 pF
-        C0     R2 || C2          dummy, 6 x 10 um, S = D = hold (phi_d)          +-(-)/   |
-        vss    MPD (pd)                                                         +--------+
-                                                                                         |
- clk -----> ls_clkgen (Schmitt input, mode mux, non-overlap) --> ls_clkdrv --> phi_m, phi_d
- pd  --+--> (pd forces hold and gates the clock at its first gate)               ls_testgate (test_sw)
-       +--> ls_bias (beta multiplier, start-up) --> pbias --> ls_ota                   |
-       +--> ls_atten's ground-leg switch                                                +--> tline
+          ls_atten                ls_switch                ls_holdcap        ls_ota (unity gain)       RISO
+ rail --+--R1--+-- att --------- main, 12 x 10 um (phi_m) --+-- hold --+-------(+)\                    1.15 k
+        +--C1--+                                            |          CH 2 pF     >--+-- fb --+--/\/\-- out --> ADC 2 pF
+        C0     R2 || C2          dummy, 6 x 10 um, S = D = hold (phi_d)          +-(-)/   |    |
+        vss    MPD (pd)                                                         +--------+     |
+                                                                                               |
+ clk -----> ls_clkgen (Schmitt input, mode mux, non-overlap) --> ls_clkdrv --> phi_m, phi_d    |
+ pd  --+--> (pd forces hold and gates the clock at its first gate)     ls_testgate (test_sw) --+
+       +--> ls_bias (beta multiplier, start-up) --> pbias --> ls_ota       |
+       +--> ls_atten's ground-leg switch                                   +--> tline
  test, hcnt[7:0], clk, pd --> ls_seq (kit standard cells) --> seq_en, seq_track, test_sw, tdone
 ```
 

@@ -4,20 +4,20 @@ letsample is the sampling front end of an on-die supply-noise monitor, built on 
 devices. It halves the monitored core rail (0.4 to 1.2 V) with a compensated resistive attenuator,
 samples it at 10 MS/s with an NMOS switch whose channel charge a half-width NMOS dummy cancels, holds
 it on 2 pF of MIM and drives the held voltage into the 2 pF input of a 10-bit ADC through a
-two-stage Miller buffer. It sleeps in power-down between capture windows. A test sequencer lets a
+two-stage Miller buffer and a 1.15 kOhm isolation resistor (RISO) outside its loop. It sleeps in power-down between capture windows. A test sequencer lets a
 production tester sample a level, hold it for a programmed number of clocks and read the held
 voltage on an analog test line, so that the hold droop can be read directly.
 
 ```
-            ls_atten            ls_switch               ls_holdcap      ls_ota (unity gain)
- rail --+--R1--+-- att ------ main (phi_m) ------+-- hold --+--------(+)\
-        +--C1--+                                 |         = 2 pF       >--+-- out --> ADC, 2 pF
-        C0     R2 || C2        dummy, half width,|         vss    +--(-)/   |
-        vss    pd switch       S = D = hold (phi_d)               +---------+
-                                                                            +-- ls_testgate -- tline
- clk ------+                                                                |   (test_sw)
- test -----+-- ls_seq: seq_en, seq_track, test_sw, tdone                    |
- hcnt[7:0]-+        |                                                       |
+            ls_atten            ls_switch               ls_holdcap      ls_ota (unity gain)     RISO
+ rail --+--R1--+-- att ------ main (phi_m) ------+-- hold --+--------(+)\                   1.15 k
+        +--C1--+                                 |         = 2 pF       >--+-- fb --+--/\/\-- out --> ADC, 2 pF
+        C0     R2 || C2        dummy, half width,|         vss    +--(-)/   |       |
+        vss    pd switch       S = D = hold (phi_d)               +---------+       |
+                                                                                    +-- ls_testgate -- tline
+ clk ------+                                                                            (test_sw)
+ test -----+-- ls_seq: seq_en, seq_track, test_sw, tdone
+ hcnt[7:0]-+        |
  pd ----------------+-- ls_clkgen -- ls_clkdrv -- phi_m, phi_d    ls_bias -- pbias -- ls_ota
 ```
 
@@ -31,7 +31,7 @@ voltage on an analog test line, so that the hold droop can be read directly.
 | pd | input | 1 = power-down | overrides everything, holds the switch open and resets the sequencer |
 | test | input | 1 = test sequence | starts a test sequence, and ends it when brought low |
 | hcnt[7:0] | input | 8 to 255 | hold count of a test sequence, in clocks; a count below 8 acts as 8 |
-| out | analog output | 0.2 to 0.6 V | held voltage, for a 2 pF ADC input |
+| out | analog output | 0.2 to 0.6 V | held voltage, for a 2 pF ADC input, through RISO (1.15 kOhm at tt) |
 | tline | analog output | 0.2 to 0.6 V | buffer output through the test gate, for a tester; high impedance when off |
 | tdone | output | CMOS | test done: tline may be read a stated delay after it rises |
 
@@ -97,8 +97,11 @@ the switch fingers' own att to hold coupling (9.34 fF extracted against about 2.
 The clock sets the sampling. While clk is high the switch tracks the attenuated rail, and the falling
 edge of clk starts the hold: the main switch's gate (phi_m) falls through vdd/2 about 1.3 ns after
 clk's falling edge, and this instant is called "hold begins". The dummy's gate rises 0.4 to 0.8 ns
-later (blk_clk in run 8). Your ADC must sample out 40 ns after hold begins (the ADC instant), which leaves it about
-8 ns before the next track starts at a 10 MHz, 50 % clock.
+later (blk_clk in run 8). Your ADC must sample out 40 ns after hold begins (the ADC instant), which
+leaves it about 10 ns before the switch closes for the next track at a 10 MHz, 50 % clock. Connect
+the ADC's sampling capacitor to out no later than hold begins. Its charge kick settles through RISO
+and the buffer's loop within 0.2 mV by the ADC instant (the adc_kick row, which connects a 2 pF
+precharged 0.4 V away at the moment hold begins).
 
 | Event | Time | Note |
 |---|---|---|
@@ -135,7 +138,7 @@ The test gate connects the buffer's output, never the hold node, to the tester.
 | IDLE | at least 6 clocks after pd falls | all low | normal sampling from clk |
 | TRACK | 1 clock | seq_en, seq_track | the switch tracks the rail; max(hcnt, 8) is latched |
 | HOLD | max(hcnt, 8) clocks | seq_en | the switch is open and out holds the sample |
-| SETTLE | 16 clocks | seq_en, test_sw | tline settles to out through the test gate |
+| SETTLE | 16 clocks | seq_en, test_sw | tline settles to the buffer's output through the test gate |
 | READ | until test falls | seq_en, test_sw, tdone | you read tline |
 
 The sequencer synchronises test with two flip-flops, so TRACK begins on the third clock edge after

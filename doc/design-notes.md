@@ -538,9 +538,9 @@ Attempt 2 with the wake fix read 110.5 to 113.3 uV at tt, 93.1 to 94.7 uV at ss_
 279 uV before. The thd fix below (attempt 4, the top sources raised to 103 uA) added about 11 uV at
 tt: 121.5 to 124.1 uV at tt, 101.6 to 102.9 uV at ss_cold, 126.0 to 129.5 uV at ss_hot, 148.5 to
 155.1 uV at ff_hot and 103.4 to 105.1 uV at fs_cold (signoff sim, one corner each), and the top
-sources at L = 1 (below) about 3 uV more. Meeting 110 uV
-at ff_hot would need more capacitance on out, or a larger Cc with the tail current to slew it, and
-the buffer is past its 1.3 mW. The row stays in signoff/pending.
+sources at L = 1 (below) about 3 uV more. Inside the loop, meeting 110 uV at ff_hot would need
+more capacitance on out, or a larger Cc with the tail current to slew it, and the buffer is past its
+1.3 mW. The row is met with a resistor outside the loop (ls_ota: isolation resistor, below).
 
 **The slew-rate target is missed at ss_cold.** blk_ota reads 30.7 V/us rising at ss_cold (target
 40 V/us; 45.3 V/us at tt), on the buffer as built. The tail of 221 uA at tt falls to 149 uA at
@@ -578,6 +578,59 @@ draws 1.55 mW at tt (blk_ota's p_ota_mw) against its 1.3 mW budget, which signof
 
 **Power-down (review B4).** ota_pd reads out under 0.6 uV and the tail under 0.6 uV at every
 corner, 2 us after pd rises from a settled 0.6 V.
+
+## ls_ota: isolation resistor
+
+**The model's SNDR read 58.66 dB at ff_hot against the stretch figure of 60 dB.** (model, ff_hot,
+development run on commit c13f732; the stretch row sndr_model_corners)
+Cause: the buffer's output noise, 158.7 uV at ff_hot in the model's fit (153.8 to 160.7 uV in
+ota_noise, run 8). With 59 uV of kT/C and the THD, 60 dB leaves about 130 uV for the buffer there.
+Fix: RISO, a res_high_po from a new port fb to out. The second stage, the Miller capacitors and the
+test gate stay on fb, where the loop closes, and the ADC's 2 pF sits on out behind RISO, which
+filters the buffer's noise above about 70 MHz. With 1.2 kOhm ota_noise read 82.2 to 84.6 uV at tt
+and 101.5 to 104.8 uV at ff_hot, and the model's SNDR 61.40 dB at ff_hot (development runs on commit
+da3a08c). RISO is now 1.15 kOhm (the next two notes).
+
+**RISO of 1.5 kOhm left 0.27 mV of the ADC's kick at the ADC instant at ss_hot.** (adc_kick,
+development runs with RISO of 1.0, 1.2 and 1.5 kOhm)
+Cause: the kick's charge (about 0.8 pC) lands on fb, moves inn, and reaches the floating hold node
+through the input pair (-6.7 mV 1 ns after the connection at fs_cold with 1.2 kOhm). What is left
+40 ns later is the loop's recovery, with about 5 ns of time constant that RISO C stretches. A
+first-order RC estimate (about 27 uV) misses it.
+
+| RISO | kick at ss_hot | noise at ff_hot | noise at tt |
+|---|---|---|---|
+| 1.0 kOhm | 0.087 mV | 109.7 uV | 88.1 uV |
+| 1.2 kOhm | 0.155 mV | 104.8 uV | 84.6 uV |
+| 1.5 kOhm | 0.268 mV | 98.9 uV | 80.3 uV |
+
+Fix: RISO of 1.2 kOhm, which kept the kick within 0.177 mV (fs_cold) and the noise within
+104.8 uV (ff_hot) at the lock's corners. The plan's 2 kOhm and its 90 uV aim at ff_hot are out of
+reach under the kick row.
+
+**With RISO of 1.2 kOhm the kick read 0.2035 mV at the fs_hot crossing (fs, 1.62 V, 105 C).**
+(crossing run of 2026-12-26 on commit 5a2be46)
+Cause: RISO at res high and the kit's slow nfet, hot, where the loop recovers slowest. The same run
+read the noise at 108.4 uV at ff, 1.62 V, 105 C, so RISO has little room either way.
+Fix: RISO of 1.15 kOhm (L 9.02 um): 0.1812 mV at the fs_hot crossing and 0.1351 mV at ss_hot, with
+109.6 uV at ff, 1.62 V, 105 C, 108.2 uV at ss, 1.62 V, 105 C with low passives and 106.0 uV at
+ff_hot (development runs). Both crossing cases are rows now (adc_kick_fs_hot and
+ota_noise_ff_1v62). A wider margin on both would need a faster loop or less coupling from fb into
+hold.
+
+**The first adc_kick deck read 9 uV because the ADC never connected.** (adc_kick, tt)
+Cause: the kit nfets of the ADC's switch were given their pins as d s g b.
+Fix: d g s b, and the deck now stops unless the ADC holds the far end before the hold, follows out
+after the connection and connects no earlier than hold begins.
+
+**blk_ota's slew rate read 23.4 V/us at ss_cold with RISO, against 30.7 V/us in run 8.**
+(blk_ota, ss_cold, development run on commit da3a08c)
+Cause: the reading was the steepest slope of out, which took the input edge's feedthrough in the
+first nanosecond of the step. Run 8's 30.7 V/us at ss_cold is that spike, and the slewing itself
+ran at about 25 V/us. RISO filters the spike at out.
+Fix: sr_vus is fb's mean slope from 20 to 80 % of the 0.4 V step, and sr_out_vus the same at out.
+In that reading the buffer without RISO slewed at 24.4 V/us at ss_cold and with it at 23.3 V/us
+(fb) and 21.9 V/us (out).
 
 ## ls_clkgen: power-down reading
 
@@ -656,8 +709,44 @@ and sndr_model 60.5 dB at tt with either fit (signoff sim development runs). The
 step come with review V1 and V2 (signoff/pending). The model records of the same netlists
 (doc/model-records.md) show that they are needed: at ss_cold and fs_cold the model's pedestal is
 0.16 and 0.22 mV off the transistors', and its THD reads -66 and -63 dB against the transistors'
--73.0 and -75.2 dB (run 8). Which of the model's fits causes it was not isolated; reading the shared
-level 0.5 ns after the close left both gaps as they were (0.159 and 0.220 mV).
+-73.0 and -75.2 dB (run 8). Reading the shared level 0.5 ns after the close left both gaps as they
+were (0.159 and 0.220 mV). Their cause is in the next two notes.
+
+**The model's THD read -62.98 dB at fs_cold and -66.08 dB at ss_cold, against the transistors'
+-75.16 and -73.00 dB.** (model and thd, development runs on commit c13f732)
+Cause: the residue fit read the hold of model_switch's first period, where at the cold corners the
+buffer is still slewing up from 0 V (out 0.19 V 40 ns into that hold at fs_cold). That hold sat
+0.8 mV off and bent the residue's curvature (ped2 +6.0 mV/V2 at fs_cold against -0.44 at tt), and
+the fit missed its own points by 0.66 mV.
+Fix: the residue is fitted from periods 1 to 8, and the bench stops if the fit misses a steady hold
+by more than 0.05 mV (0.0062 mV at most over the five corners). This alone took the model's THD to
+-69.5 dB at fs_cold and -77.1 dB at ss_cold, and its pedestal gap at fs_cold from 0.22 to
+0.0095 mV.
+
+**The model's turn-off instant moved with the input at 98 ps/V at fs_cold, against about 29 ps/V
+on the transistors.** (model, fs_cold; a development deck of ls_core on the thd bench's stimulus)
+Cause: the delays were read against att from the instant phi_m crossed vdd/2, which itself moves
+by -17 ps/V with the input, while the model opens the switch a fixed t_hold after the clock falls
+and makes att linearly from the rail. att also lags the rail by a further -22 ps/V, and the rail
+pin by -9 ps/V. With a linear turn-off instant, the Ron CH curvature also left H3 4 to 6 dB high at
+the cold corners.
+Fix: the slope is read against the rail at the pin from the model's own instant, and fitted as a
+quadratic (toff1, toff2). The model's THD on the thd bench's stimulus then read -78.54, -75.54,
+-73.22, -78.06 and -76.49 dB at tt, ss_cold, ss_hot, ff_hot and fs_cold, against the transistors'
+-78.43, -73.00, -73.11, -73.29 and -75.16 dB. ff_hot stays 4.8 dB optimistic, and about 16 ps/V of
+the slope's difference between the fit's ramps and a sine is not explained.
+
+**The first two-pole slew fit failed at tt.** (model, tt, development run)
+Cause: it solved for the slew rate at which the model's step crosses 20 to 80 % in the chain's
+time, but fb's falling step takes 3.73 ns there, while a first-order lag of 3.97 ns alone needs
+5.50 ns. The fall is not first order (about 5 ns of slow start, then 0.09 V/ns, then 115 mV of
+undershoot).
+Fix: the slew rate is fb's plain mean slope from 20 to 80 % of the step, the figure that blk_ota
+prints.
+
+**The model's test-mode pytest read out 0.22 mV short of a 1 mV residue.** (tests/test_model.py)
+Cause: it read out 8.7 ns into the hold, where the two poles have not settled.
+Fix: it reads out 40 ns into the hold, where the ADC reads it.
 
 ## ls_top
 

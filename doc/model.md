@@ -15,8 +15,8 @@ ramps and long spectra.
 | pd | in | logic | 1 = power-down: the switch stays open and the buffer is off |
 | seq_en | in | logic | 1 = test mode: the switch follows seq_track instead of clk |
 | seq_track | in | logic | the sequencer's track pulse |
-| test_sw | in | logic | 1 = the test gate connects out to tline |
-| out | out | real, V | the buffer's output (the ADC input) |
+| test_sw | in | logic | 1 = the test gate connects fb, the buffer's output inside RISO, to tline |
+| out | out | real, V | the buffer's output after RISO (the ADC input) |
 | tline | out | real, V | the test line, loaded by the tester's 50 pF |
 
 The timescale is 1 ns / 1 ps. Compile it with `iverilog -g2012`. Its parameters are read at time 0
@@ -27,7 +27,7 @@ values written in it, not the tt fit. Pass +model_params with the fit that `make
 
 ## Equations
 
-The model keeps four states (att, hold, out and tline) and brings them up to date at every input
+The model keeps five states (att, hold, fb, out and tline) and brings them up to date at every input
 event and every 0.5 ns (tick_ns). It takes the rail as straight lines between the values it is
 given: each new value is reached over the time since the one before (at most 1 ns), so a rail that
 a testbench steps every 0.1 to 0.25 ns reads as the smooth signal it stands for, delayed by one step.
@@ -38,21 +38,22 @@ a testbench steps every 0.1 to 0.25 ns reads as the smooth signal it stands for,
 - Track start. The switch closes t_on_ns after the control rises, and att and hold share charge
   (share_att is the att side's part) before they settle together.
 - Sampling. phi_m falls t_hold_ns after the control falls ("hold begins"). The switch opens
-  toff0 + toff1 x after that, so the sampling instant moves with the input. On opening, hold gains the
+  toff0 + toff1 x + toff2 x^2 after that, so the sampling instant moves with the input. On opening, hold gains the
   residue ped0 + ped1 x + ped2 x^2 (the pedestal as a function of the input), kick times the buffer's
-  lag at that instant (the buffer's input pair returns charge to hold as it settles), and, with noise
-  on, a draw of sigma_ktc_uv.
+  lag at fb at that instant (the buffer's input pair sees the loop's error at fb and returns charge
+  to hold as it settles), and, with noise on, a draw of sigma_ktc_uv.
 - Hold. att settles alone with tau_att_ns (kc_hold of a rail change at once), hold follows att's
   changes by ft_ratio through the open switch, and hold droops by leak0 + leak1 (att - hold) on
   c_hold_pf.
-- Buffer. out follows buf_gain (hold - 0.4) + 0.4 + buf_off_mv as a first-order lag of buf_tau_ns,
-  limited to buf_sr_rise and buf_sr_fall. With noise on, a draw of sigma_buf_uv is added to each
-  hold's target as the switch opens, which is what the ADC sees at its instant. The buffer's kick
-  is taken from its lag without that noise.
+- Buffer. fb follows buf_gain (hold - 0.4) + 0.4 + buf_off_mv as a first-order lag of buf_tau_ns,
+  limited to buf_sr_rise and buf_sr_fall, and out follows fb through one pole of tau_out_ns (RISO
+  with out's load). With noise on, a draw of sigma_buf_uv is added to each hold's target as the
+  switch opens, which is what the ADC sees at its instant. The buffer's kick is taken from fb's lag
+  without that noise.
 - Power-down. pd opens the switch and turns the buffer off (out reads 0 V, which is not a valid
   sample). After pd falls the switch follows its control again, and the buffer starts t_wake_ns later
-  and slews from 0 V. Note that the model treats an unknown pd as power-down.
-- Test line. While test_sw is high and the buffer is awake, tline settles towards out through the
+  and fb slews from 0 V, with out following it. Note that the model treats an unknown pd as power-down.
+- Test line. While test_sw is high and the buffer is awake, tline settles towards fb through the
   test gate's on-resistance (rtg0 + rtg1 x + rtg2 x^2) into c_tester_pf. Otherwise it stays where it
   was, starting from tline_park_v.
 
@@ -77,14 +78,22 @@ fit. Any failed simulation, fit or measurement stops the bench with exit code 1.
 |---|---|---|
 | benches/model_noise.sp | the chain in track, the buffer, the switch in hold, ls_atten alone | sigma_ktc_uv, sigma_buf_uv, c_hold_pf, ron0 to ron2; it checks that the poly resistors make their thermal noise |
 | benches/model_leak.sp | ls_atten, ls_switch, ls_holdcap and the buffer, with the clock path | leak0, leak1 |
-| benches/model_buffer.sp | ls_ota with ls_bias, the ADC's 2 pF and the test gate off into 50 pF | buf_off_mv, buf_gain, buf_tau_ns, buf_sr_rise, buf_sr_fall, t_wake_ns, rtg0 to rtg2 |
-| benches/model_switch.sp | ls_atten, ls_switch, ls_holdcap, ls_clkgen, ls_clkdrv and the buffer on hold | k_att, r_in_ohm, t_on_ns, t_hold_ns, residue, ft_ratio, toff0, toff1, kick, tau_track_ns, share_att, tau_att_ns, kc_hold, kc_track |
+| benches/model_buffer.sp | ls_ota with ls_bias, the ADC's 2 pF on out and the test gate off into 50 pF | buf_off_mv, buf_gain, buf_tau_ns, tau_out_ns, buf_sr_rise, buf_sr_fall, t_wake_ns, rtg0 to rtg2 |
+| benches/model_switch.sp | ls_atten, ls_switch, ls_holdcap, ls_clkgen, ls_clkdrv and the buffer on hold | k_att, r_in_ohm, t_on_ns, t_hold_ns, residue, ft_ratio, toff0 to toff2, kick, tau_track_ns, share_att, tau_att_ns, kc_hold, kc_track |
+
+The buffer's lag, slew rates and wake are read at fb, and tau_out_ns is out's lag behind fb on the
+same ramp. The slew rates are fb's mean slope from 20 to 80 % of a 0.4 V step, as blk_ota reads
+them. The residue is fitted from the steady holds of model_switch, never from its first period,
+where the buffer is still starting, and the bench stops if the fit misses a steady hold by more than
+0.05 mV.
 
 The turn-off instant and the kick come from rail ramps at 3 mV/ns through 0.25, 0.4 and 0.55 V,
-one up and one down at each level. The held value just after the dummy's edge gives the switch's
-own delay, and the held value at the ADC instant gives that delay with the buffer's kick added. The
-kick is their mean difference. The delay's change with the input is taken at the ADC instant,
-because that is what the ADC sees.
+one up and one down at each level. Each held value is read from the model's own instant, the
+clock's fall plus t_hold. The held value just after the dummy's edge gives the switch's own delay,
+and the held value at the ADC instant gives that delay with the buffer's kick added. The kick is
+their mean difference. toff0 is the delay at the ADC instant against att. Its change with the input
+(toff1, toff2) is taken against the rail at the pin, because the clock edge and the attenuator both
+add to it and the model has neither.
 
 The bench prints every parameter (fit_NAME), each hold's pedestal from the chain and the model
 (ped_chain_mv, ped_model_mv, ped_gap_mv), and these figures:
