@@ -2,19 +2,19 @@
 
 # Model records
 
-These are the model's long records of 2026-12-25, from the real-number model ls_model (model/ls_model.sv) with the parameters that the model bench fitted from the block decks (benches/model_*.sp) on the netlists that signoff/letsample.toml names (ls_switch, ls_holdcap and ls_clkdrv extracted, capacitance only, the rest schematic). Every figure here comes from the model, except the chain's pedestal that ped_err_mv compares it with, which is the transistors' own. The noise in the model is an estimate from .noise (kT/C on the hold node and the buffer's output noise, each integrated from 10 kHz to 100 GHz), since ngspice has no periodic noise analysis.
+These are the model's long records of 2026-12-26, from the real-number model ls_model (model/ls_model.sv) with the parameters that the model bench fitted from the block decks (benches/model_*.sp) on the netlists that signoff/letsample.toml names (ls_switch, ls_holdcap and ls_clkdrv extracted, capacitance only, the rest schematic). Every figure here comes from the model, except the chain's pedestal that ped_err_mv compares it with, which is the transistors' own. The noise in the model is an estimate from .noise (kT/C on the hold node and the buffer's output noise, each integrated from 10 kHz to 100 GHz), since ngspice has no periodic noise analysis.
 
 ## The model bench at each corner
 
-Each line is one `signoff sim signoff/letsample.toml model --corner CORNER` run. The specification compares the model with the transistors at tt only (model_agree, at most 0.5 mV, and the stretch row sndr_model, at least 60 dB); the other corners are recorded here. sndr_db is the front end alone and sndr_adc10_db adds an ideal 10-bit quantiser over 0.2 to 0.6 V (1,024 samples, 497 cycles); thd_model_db is the model without noise.
+Each line is one `signoff sim signoff/letsample.toml model --corner CORNER` run. The specification compares the model's pedestal with the transistors' at tt only (model_agree, at most 0.5 mV), and the stretch rows sndr_model (tt) and sndr_model_corners (every corner) hold sndr_db to at least 60 dB. sndr_db is the front end alone and sndr_adc10_db adds an ideal 10-bit quantiser over 0.2 to 0.6 V (1,024 samples, 497 cycles); thd_model_db is the model without noise.
 
 | corner | ped_err_mv | sndr_db | sndr_adc10_db | thd_model_db | failure |
 |---|---|---|---|---|---|
-| tt | 0.01486 | 60.53 | 58.33 | -75.01 | |
-| ss_cold | 0.1587 | 60.8 | 58.13 | -66.08 | |
-| ss_hot | 0.01147 | 60.19 | 57.88 | -74.3 | |
-| ff_hot | 0.01528 | 58.66 | 55.46 | -80.01 | |
-| fs_cold | 0.2198 | 59.44 | 57.6 | -62.98 | |
+| tt | 0.01028 | 63.26 | 59.6 | -77.89 | |
+| ss_cold | 0.001896 | 64.7 | 59.9 | -75.62 | |
+| ss_hot | 0.006316 | 62.77 | 59.31 | -72.75 | |
+| ff_hot | 0.01405 | 61.31 | 58.31 | -77.36 | |
+| fs_cold | 0.003975 | 64.33 | 60.04 | -76.35 | |
 
 ## Long records at tt
 
@@ -23,11 +23,11 @@ Linearity: the rail ramps from 0.4 to 1.2 V over 4096 periods at 10 MS/s, withou
 | record | figure | value |
 |---|---|---|
 | linearity | held samples | 4095 |
-| linearity | gain, out over rail | 0.500784 |
-| linearity | offset at 0.2 V out | -0.256 mV |
-| linearity | largest deviation from the line | 0.0117 mV |
+| linearity | gain, out over rail | 0.500558 |
+| linearity | offset at 0.2 V out | 0.002 mV |
+| linearity | largest deviation from the line | 0.0137 mV |
 | linearity | 10-bit codes never reached | 0 |
-| spectrum | SNDR, front end | 60.36 dB |
-| spectrum | SNDR with an ideal 10-bit quantiser | 58.11 dB |
-| spectrum | THD, harmonics 2 to 9 | -75.00 dB |
-| spectrum | SFDR | 75.08 dB |
+| spectrum | SNDR, front end | 63.18 dB |
+| spectrum | SNDR with an ideal 10-bit quantiser | 59.46 dB |
+| spectrum | THD, harmonics 2 to 9 | -77.88 dB |
+| spectrum | SFDR | 77.95 dB |
