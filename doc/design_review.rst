@@ -18,7 +18,10 @@ own rows added (gain margin, load range, peaking, noise, pair margin at fs_hot, 
 in power-down) and the feedthrough bench. In run 8 ls_switch, ls_holdcap and ls_clkdrv are
 extracted and every other block is schematic; the drawn cells' configurations end SIGNOFF PASS and
 signoff/letsample.toml ends SIGNOFF OPEN, because the binding own row ota_noise is missed and listed
-in signoff/pending. "Crossing run" is ``make crossings``, recorded in doc/crossings.md.
+in signoff/pending. "Run 9" is ``.ci/run`` on a clean clone of commit d9c4a47 (2026-12-26), the same
+runs with RISO in the buffer, the ADC's kick bench and the model's SNDR at every corner added; every
+configuration ends SIGNOFF PASS in run 9. "Crossing run" is ``make crossings``, recorded in
+doc/crossings.md.
 
 Severity: *major* means that a locked row or the IP's function fails; *minor* means that a figure,
 a bench or a document is wrong while the rows still hold.
@@ -307,11 +310,11 @@ mended here. L5 and V1 to V5 are not built yet; signoff/pending lists each of th
        64 % of it between 120 and 250 MHz; sndr_model 57.0 dB
      - major
      - B1 first, then degenerated top sources and bias lines; benches/ota_noise.sp with the
-       ADC's 2 pF directly on out (N1)
+       ADC's 2 pF directly on out (N1); RISO of 1.15 kOhm from fb to out, outside the loop
      - ota_noise (binding own row, every corner; estimates from .noise); sndr_model (stretch,
        tt)
-     - run 8: 124.3 to 127.0 uV at tt, 160.7 uV at ff_hot (limit 110; missed, listed in
-       signoff/pending with four attempts); sndr_model 60.5 dB at tt (stretch bound 60)
+     - run 9: 83.0 to 85.4 uV at tt, 106.0 uV at ff_hot (limit 110); sndr_model 63.3 dB at tt
+       (stretch bound 60)
    * - B3
      - pedestal at tt: holds whose rail moves 3.4 ns into hold read about 0.2 mV higher than
        clean holds (0.40 % of att's move, -48 dB)
@@ -407,7 +410,7 @@ is listed in signoff/pending.
      - major
      - the noise bench puts the ADC's 2 pF directly on out, the widest band
      - ota_noise (benches/ota_noise.sp)
-     - run 8: the same row as B2: 124.3 to 127.0 uV at tt, 160.7 uV at ff_hot (missed)
+     - run 9: the same row as B2: 83.0 to 85.4 uV at tt, 106.0 uV at ff_hot
    * - N3
      - build/extracted/ls_switch.spice lists X0 to X17 in Magic's order, with no coordinates
      - minor
@@ -436,7 +439,8 @@ is listed in signoff/pending.
 Review of run 8's documents and records
 ---------------------------------------
 
-A reading of the datasheet, the model's guide and the model records of run 8.
+A reading of the datasheet, the model's guide and the model records of run 8, with transistor
+estimates of the SNDR at ff_hot and fs_cold.
 
 .. list-table::
    :header-rows: 1
@@ -455,3 +459,10 @@ A reading of the datasheet, the model's guide and the model records of run 8.
      - one park for both sequences; run 8's gap; built-in values called older
      - documents only
      - run 8: gap 0.61 mV
+   * - S1
+     - model SNDR 58.66 dB at ff_hot (buffer noise) and 59.44 dB at fs_cold (distortion fit);
+       only tt was judged
+     - minor
+     - RISO 1.15 kOhm outside the loop; residue and turn-off fits mended
+     - sndr_model_corners (stretch), ota_noise, adc_kick
+     - run 9: 61.3 to 64.7 dB

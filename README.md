@@ -38,66 +38,68 @@ read the droop on a test line. The datasheet (doc/datasheet.md) tells you how to
 
 ## Results
 
-"Run 8" is `.ci/run` on a clean clone of commit b3f2db3 (2026-12-25, 22 min 59 s on 8 cores, with an
+"Run 9" is `.ci/run` on a clean clone of commit d9c4a47 (2026-12-26, 32 min 19 s on 8 cores, with an
 empty HOME): `signoff run` of signoff/letsample.toml at the five corners of the lock (tt; ss_cold:
 ss, 1.62 V, -20 C; ss_hot: ss, 1.62 V, 105 C; ff_hot: ff, 1.98 V, 105 C; fs_cold: fs, 1.62 V,
 -20 C) with 30 fixed-seed mismatch samples where a row has them, and of the three drawn cells' own
-configurations. The drawn cells' configurations end SIGNOFF PASS. signoff/letsample.toml ends
-SIGNOFF OPEN: every locked row is met, and the one binding row of the project's own that is missed,
-the buffer's output noise, is listed in signoff/pending. In the transistor figures ls_switch,
-ls_holdcap and ls_clkdrv are extracted from their layouts (capacitance only) and the other analog
-blocks are schematic (xschem netlists with the kit's junction areas and estimated wire loads);
-signoff's own table calls such a mixed netlist "the schematic". power, pd_current and the test-mode
-rows run on ls_top, with ls_seq as the kit's standard cells; every other transistor row runs on
-ls_core or on the block named. The model rows come from the real-number model, and the sequencer's
-rows from Icarus and the OpenROAD flow. A second `.ci/run`, of commit 466fc4b (which changes only
-comments in the benches and the headers of two test cases), gave every figure the same in
-23 min 9 s.
+configurations. Every configuration ends SIGNOFF PASS: every locked row and every binding row of
+the project's own is met. In the transistor figures ls_switch, ls_holdcap and ls_clkdrv are
+extracted from their layouts (capacitance only) and the other analog blocks are schematic (xschem
+netlists with the kit's junction areas and estimated wire loads); signoff's own table calls such a
+mixed netlist "the schematic". power, pd_current and the test-mode rows run on ls_top, with ls_seq
+as the kit's standard cells; every other transistor row runs on ls_core or on the block named. The
+model rows come from the real-number model, and the sequencer's rows from Icarus and the OpenROAD
+flow.
 
-| Row | Limit | tt (run 8) | Worst (run 8) | Source |
+| Row | Limit | tt (run 9) | Worst (run 9) | Source |
 |---|---|---|---|---|
-| function_tt: held sample less half the rail, staircase | +-5 mV | -0.91 to +0.98 mV | (tt only) | transistors |
-| function: the same at every corner | +-5 mV | -0.91 to +0.98 mV | -1.40 mV at ff_hot | transistors |
-| pedestal: over 0.2 to 0.6 V in, no trim | +-3 mV | -0.45 to -0.15 mV | -1.36 mV at ff_hot | transistors |
-| pedestal_mc_low: 3 sigma, 30 samples, 0.2 V in | +-5 mV | -2.81 to +1.99 mV | -3.76 mV at ff_hot | transistors |
-| pedestal_mc_mid: 3 sigma, 30 samples, 0.4 V in | +-5 mV | -2.65 to +2.16 mV | -3.37 mV at ff_hot | transistors |
-| pedestal_mc_high: 3 sigma, 30 samples, 0.6 V in | +-5 mV | -2.55 to +2.31 mV | -3.07 mV at ff_hot | transistors |
+| function_tt: held sample less half the rail, staircase | +-5 mV | -0.83 to +1.25 mV | (tt only) | transistors |
+| function: the same at every corner | +-5 mV | -0.83 to +1.25 mV | +1.30 mV at fs_cold | transistors |
+| pedestal: over 0.2 to 0.6 V in, no trim | +-3 mV | -0.18 to -0.07 mV | -0.79 mV at ff_hot | transistors |
+| pedestal_mc_low: 3 sigma, 30 samples, 0.2 V in | +-5 mV | -2.55 to +2.24 mV | -3.20 mV at ff_hot | transistors |
+| pedestal_mc_mid: 3 sigma, 30 samples, 0.4 V in | +-5 mV | -2.48 to +2.34 mV | -2.95 mV at ff_hot | transistors |
+| pedestal_mc_high: 3 sigma, 30 samples, 0.6 V in | +-5 mV | -2.47 to +2.40 mV | -2.80 mV at ff_hot | transistors |
 | droop: over 1 us at 105 C, both ways | +-1 mV | -0.20 mV | -0.22 mV at ff_hot | transistors |
-| thd: 800 mVpp at 31/64 of the clock, 64 samples | <= -60 dB | -78.4 dB | -73.0 dB at ss_cold | transistors |
-| settle: 40 ns into hold after a full-scale step | +-0.2 mV | -0.007 to +0.003 mV | +0.008 mV at ff_hot | transistors |
+| thd: 800 mVpp at 31/64 of the clock, 64 samples | <= -60 dB | -78.8 dB | -72.5 dB at ff_hot | transistors |
+| settle: 40 ns into hold after a full-scale step | +-0.2 mV | -0.007 to -0.006 mV | +0.015 mV at ss_hot | transistors |
 | wake: first valid sample after pd release, worst of 5 clock phases | <= 500 ns | 312 ns | 372 ns at ss_cold | transistors |
 | power: at 10 MS/s, sequencer in | <= 2.4 mW | 1.65 mW | (tt only) | transistors, ls_top |
-| stability: buffer phase margin, out 0.2 / 0.6 V, test gate off / on | >= 55 deg | 70.9 to 74.8 deg | 67.4 deg at ff_hot | transistors |
+| stability: buffer phase margin, out 0.2 / 0.6 V, test gate off / on | >= 55 deg | 73.3 to 75.5 deg | 69.8 deg at ff_hot | transistors |
 | startup: bias from pd release; from a 100 ns ramp's start | <= 500 ns | 65 / 137 ns | 159 ns at ss_cold | transistors |
-| model_agree: the model's pedestal against the transistors' | <= 0.5 mV | 0.015 mV | (tt only) | model and transistors |
+| model_agree: the model's pedestal against the transistors' | <= 0.5 mV | 0.010 mV | (tt only) | model and transistors |
 | seq_bench: failed checks of the self-checking testbench | 0 | 0 | | Icarus, RTL and model |
 | seq_reset: unknown outputs after reset | 0 | 0 | | Icarus, RTL and routed netlist |
 | seq_slack: setup and hold, slow and fast Liberty, 5 % derate | >= 0 ns | setup 77.3 / 78.8 ns, hold 0.50 / 0.16 ns (slow / fast) | 0.16 ns (hold, fast) | OpenROAD flow |
 | seq_route: routing DRC, antenna, slew, capacitance, fanout | 0 | 0 | | OpenROAD flow |
-| sndr_model (stretch): SNDR, noise estimated from .noise | >= 60 dB | 60.5 dB | (tt only) | model |
+| sndr_model (stretch): SNDR, noise estimated from .noise | >= 60 dB | 63.3 dB | (tt only) | model |
+| sndr_model_corners (stretch): the same at every corner | >= 60 dB | 63.3 dB | 61.3 dB at ff_hot | model |
 | pd_current (stretch): vdd and rail pin in power-down at 105 C | <= 1 uA | 0.089 uA | 0.204 uA at ff_hot | transistors, ls_top |
 
-The buffer's own rows (ls_ota with ls_bias and ls_testgate, schematic; ota_loop reads the loop gain
-by Tian's method with out at 0.2 and 0.6 V and the test gate off and on):
+The buffer's own rows (ls_ota with ls_bias and ls_testgate, schematic). ls_ota closes its loop at
+fb and drives out through RISO (1.15 kOhm at tt), so ota_loop reads the loop gain at fb by Tian's
+method with out at 0.2 and 0.6 V and the test gate off and on, and ota_noise reads the noise at out:
 
-| Own row | Bound | tt (run 8) | Worst (run 8) |
+| Own row | Bound | tt (run 9) | Worst (run 9) |
 |---|---|---|---|
-| ota_gain_margin: gain margin with the ADC's 2 pF on out | >= 10 dB | 13.2 to 17.6 dB | 11.4 dB at ff_hot |
-| ota_gain_margin_light / _heavy: with 0.1 pF / 4 pF on out | >= 10 dB | 14.2 / 13.0 dB | 12.1 / 11.2 dB at ff_hot |
-| ota_phase_margin_light / _heavy: with 0.1 pF / 4 pF on out | >= 55 deg | 75.2 / 66.0 deg | 72.2 / 62.7 deg at ff_hot |
-| ota_peaking: closed-loop peaking, every load | <= 1 dB | 0.35 dB | 0.40 dB at fs_cold |
-| ota_noise: output noise at out, 10 kHz to 100 GHz, the ADC's 2 pF directly on out (estimate from .noise) | <= 110 uV | 124.3 to 127.0 uV, missed | 160.7 uV at ff_hot, missed |
+| ota_gain_margin: gain margin with the ADC's 2 pF on out | >= 10 dB | 15.6 to 19.9 dB | 13.4 dB at ff_hot |
+| ota_gain_margin_light / _heavy: with 0.1 pF / 4 pF on out | >= 10 dB | 14.3 / 15.8 dB | 12.1 / 13.5 dB at ff_hot |
+| ota_phase_margin_light / _heavy: with 0.1 pF / 4 pF on out | >= 55 deg | 75.1 / 72.9 deg | 72.2 / 70.2 deg at ff_hot |
+| ota_peaking: closed-loop peaking, every load | <= 1 dB | 0.34 dB | 0.39 dB at fs_cold |
+| ota_noise: output noise at out, 10 kHz to 100 GHz, the ADC's 2 pF directly on out (estimate from .noise) | <= 110 uV | 83.0 to 85.4 uV | 106.0 uV at ff_hot |
+| ota_noise_ff_1v62: the same at ff, 1.62 V, 105 C | <= 110 uV | | 109.6 uV |
+| adc_kick: out at the ADC instant less its value without the kick, the ADC's 2 pF connected as hold begins, 0.4 V away | +-0.2 mV | -0.002 to +0.004 mV | +0.158 mV at fs_cold |
+| adc_kick_fs_hot: the same at fs, 1.62 V, 105 C | +-0.2 mV | | +0.181 mV |
 | ota_out_pd: out in power-down, 2 us after pd rises from 0.6 V | <= 10 mV | 0.0001 mV | 0.0005 mV at ff_hot |
 | wake_400: first valid sample after pd release | <= 400 ns | 312 ns | 372 ns at ss_cold |
 | ota_pair_margin_fs_hot: the pair's Vds over Vdsat at 0.2 V in, fs, 1.62 V, 105 C | >= 50 mV | | 153 mV |
-| feedthrough (stretch): out's change at the ADC instant over att's, rail stepping 0.8 V 5 ns into a hold | <= -52 dB | -49.8 to -49.9 dB, missed | -48.9 dB at ff_hot, missed |
+| feedthrough (stretch): out's change at the ADC instant over att's, rail stepping 0.8 V 5 ns into a hold | <= -52 dB | -49.8 to -49.9 dB, missed | -48.8 dB at ff_hot, missed |
 
 The other own rows, with the test-mode rows (hold clocks exact for hcnt 8 and 40, 6 clocks in IDLE
 after pd, tline within 0.004 mV of out at the reading), and every design-review finding with its
-test are in doc/design_review.rst. The drawn cells' own rows (run 8, extracted): ls_switch dRon
+test are in doc/design_review.rst. The drawn cells' own rows (run 9, extracted): ls_switch dRon
 18.73 Ohm at ss_cold (bound 20 Ohm), ls_holdcap 1.77 to 2.29 pF (bounds 1.75 and 2.3 pF), ls_clkdrv
 main gate fall 22.3 V/ns at ss_hot (bound 15 V/ns); each passes DRC (the kit's KLayout deck and
-Magic's full rules) and LVS. In run 8's pytest the extracted switch has its 12 main and 6 dummy
+Magic's full rules) and LVS. In run 9's pytest the extracted switch has its 12 main and 6 dummy
 fingers in common centroid (offset 0.0000 um, from Magic's extraction of the built GDS) and couples
 hold to phi_m with 1.916 fF and to phi_d with 1.911 fF (0.30 % apart). Each planted fault is
 caught: the dummy on the main's phase (circuit, function_tt), the hold capacitor repeated at the
@@ -105,16 +107,16 @@ ls_core level (circuit, model_agree), a dummy finger off the hold net (layout, L
 out of centroid (layout, pytest) and a hold count one clock short (logic, seq_bench).
 
 Records too long for CI are make targets whose results are committed: doc/model-records.md (the
-model at every corner, a 4,096-sample ramp and 8,192-sample spectra, on commit b3f2db3),
-doc/testmode-255.md (the test mode with hcnt 255 on ls_top, run on commit d05d454, before the
-attenuator's last resistor trim) and doc/crossings.md (each block's shortest bench at the corner
-crossings outside the lock, run on the netlists of commit 28d27a1, which b3f2db3 keeps). The
-design's failures, with cause and fix, are in doc/design-notes.md. What is not met, or not built
-yet, is listed in signoff/pending, which `make test` prints: the buffer's output noise (a binding
-own row, four attempts), the feedthrough and the buffer's offset sigma (stretch rows), the buffer's
-slew rate at ss_cold and its power budget, the attenuator's rail current at the ff_cold crossing,
-Magic's share of the shorted dummies, the hold-side residue at the sf_hot crossing, and what is not
-built yet: the layouts of ls_ota, ls_atten and ls_bias and the review findings L5, V1 to V5 and N2.
+model at every corner, a 4,096-sample ramp and 8,192-sample spectra, on commit fbc409b, whose
+netlists and model run 9 keeps), doc/testmode-255.md (the test mode with hcnt 255 on ls_top, run on
+commit d05d454, before the attenuator's last resistor trim and before RISO) and doc/crossings.md
+(each block's shortest bench at the corner crossings outside the lock, run on the netlists of commit
+eb32715, which run 9 keeps). The design's failures, with cause and fix, are in doc/design-notes.md.
+What is not met, or not built yet, is listed in signoff/pending, which `make test` prints: the
+feedthrough and the buffer's offset sigma (stretch rows), the buffer's slew rate at ss_cold and its
+power budget, the attenuator's rail current at the ff_cold crossing, Magic's share of the shorted
+dummies, CI's wall time against its 30-minute aim, and what is not built yet: the layouts of ls_ota, ls_atten and ls_bias and the review
+findings L5, V1 to V5 and N2.
 
 ## Commands
 

@@ -101,56 +101,57 @@ The bench prints every parameter (fit_NAME), each hold's pedestal from the chain
 | figure | meaning | row |
 |---|---|---|
 | ped_err_mv | largest gap between the model's pedestal and the chain's over the 18 holds of the sweep | model_agree, at most 0.5 mV at tt |
-| sndr_db | SNDR of the front end alone, from the model with its .noise estimates, 1,024 samples, 497 cycles (4.85 MHz), 800 mVpp rail | sndr_model, at least 60 dB (stretch) |
+| sndr_db | SNDR of the front end alone, from the model with its .noise estimates, 1,024 samples, 497 cycles (4.85 MHz), 800 mVpp rail | sndr_model (tt) and sndr_model_corners (every corner), at least 60 dB (stretch) |
 | sndr_adc10_db | the same record through an ideal 10-bit quantiser over 0.2 to 0.6 V | none |
 | thd_model_db | harmonics 2 to 9 of the same record without noise | none |
 | snr_ktc_calc_db | the SNR that the kT/C estimate alone allows, computed, not simulated | none |
 
-The bench takes about 80 s at tt on one core, of which the chain's pedestal sweep is about 35 s.
+The bench takes about 110 s at tt on one core, of which the chain's pedestal sweep is about 30 s (run 9).
 
 ## Results at tt
 
-These figures come from the model bench in run 8, the `.ci/run` named in README.md: the model
+These figures come from the model bench in run 9, the `.ci/run` named in README.md: the model
 against the chain on transistors, with ls_switch, ls_holdcap and ls_clkdrv extracted from their
 layouts (capacitance only) and the other blocks schematic. The pedestal is the held output at the
 ADC instant less att 1 ns before hold begins, at the first hold of each rail level of the sweep.
 
 | switch input | chain (transistors) | model | gap |
 |---|---|---|---|
-| 0.20 V | -0.453 mV | -0.439 mV | +0.015 mV |
-| 0.25 V | -0.401 mV | -0.395 mV | +0.006 mV |
-| 0.30 V | -0.355 mV | -0.354 mV | +0.001 mV |
-| 0.35 V | -0.311 mV | -0.314 mV | -0.003 mV |
-| 0.40 V | -0.274 mV | -0.277 mV | -0.003 mV |
-| 0.45 V | -0.242 mV | -0.242 mV | +0.000 mV |
-| 0.50 V | -0.210 mV | -0.210 mV | +0.001 mV |
-| 0.55 V | -0.178 mV | -0.179 mV | -0.001 mV |
-| 0.60 V | -0.151 mV | -0.150 mV | +0.001 mV |
+| 0.20 V | -0.184 mV | -0.181 mV | +0.003 mV |
+| 0.25 V | -0.160 mV | -0.159 mV | +0.001 mV |
+| 0.30 V | -0.137 mV | -0.139 mV | -0.002 mV |
+| 0.35 V | -0.117 mV | -0.121 mV | -0.004 mV |
+| 0.40 V | -0.103 mV | -0.106 mV | -0.003 mV |
+| 0.45 V | -0.092 mV | -0.093 mV | -0.002 mV |
+| 0.50 V | -0.083 mV | -0.083 mV | -0.000 mV |
+| 0.55 V | -0.073 mV | -0.075 mV | -0.002 mV |
+| 0.60 V | -0.068 mV | -0.070 mV | -0.002 mV |
 
 | figure | value |
 |---|---|
-| ped_err_mv, over all 18 holds | 0.015 mV |
-| sndr_db, front end, noise estimated from .noise | 60.5 dB |
-| sndr_adc10_db, with an ideal 10-bit quantiser | 58.3 dB |
-| thd_model_db, without noise | -75.0 dB |
+| ped_err_mv, over all 18 holds | 0.010 mV |
+| sndr_db, front end, noise estimated from .noise | 63.3 dB |
+| sndr_adc10_db, with an ideal 10-bit quantiser | 59.6 dB |
+| thd_model_db, without noise | -77.9 dB |
 
-sndr_db meets the specification's stretch figure of 60 dB. The buffer's output noise estimate,
-126 uV rms from 10 kHz to 100 GHz with the ADC's 2 pF on out, still outweighs the 44 uV of kT/C on
-hold. The SNDR is for an ADC that samples out with no band limit of its own.
+sndr_db meets the specification's stretch figure of 60 dB, at tt and at the other four corners
+(61.3 dB at ff_hot the lowest, sndr_model_corners in run 9). The buffer's output noise estimate,
+84 uV rms from 10 kHz to 100 GHz with the ADC's 2 pF on out behind RISO, still outweighs the 47 uV
+of kT/C on hold. The SNDR is for an ADC that samples out with no band limit of its own.
 
 | parameter | at tt | parameter | at tt |
 |---|---|---|---|
 | k_att | 0.50042 | buf_off_mv | -0.170 mV |
 | r_in_ohm | 2649 Ohm | buf_gain | 0.99998 |
-| tau_track_ns | 2.66 ns | buf_tau_ns | 4.00 ns |
-| tau_att_ns | 2.18 ns | buf_sr_rise, buf_sr_fall | 0.045, 0.089 V/ns |
-| kc_hold, kc_track | 0.465, 0.249 | t_wake_ns | 134.3 ns |
-| share_att | 0.535 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
-| c_hold_pf | 2.90 pF | leak0, leak1 | -8.74 pA, 11.3 pA/V |
-| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 44.4 uV |
-| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 126 uV |
-| toff0, toff1 | 99.3 ps, 94.8 ps/V | ft_ratio | 0.00322 |
-| ped0, ped1, ped2 | -0.102 mV, 0.744 mV/V, -0.438 mV/V2 | kick | 0.157 |
+| tau_track_ns | 2.68 ns | buf_tau_ns, tau_out_ns | 3.97, 2.37 ns |
+| tau_att_ns | 2.18 ns | buf_sr_rise, buf_sr_fall | 0.035, 0.064 V/ns |
+| kc_hold, kc_track | 0.465, 0.248 | t_wake_ns | 130.3 ns |
+| share_att | 0.533 | rtg0, rtg1, rtg2 | 421 Ohm, 594 Ohm/V, 1165 Ohm/V2 |
+| c_hold_pf | 2.90 pF | leak0, leak1 | -8.74 pA, 11.2 pA/V |
+| ron0, ron1, ron2 | 8.79 Ohm, 12.9 Ohm/V, 26.0 Ohm/V2 | sigma_ktc_uv | 47.2 uV |
+| t_on_ns, t_hold_ns | 1.82, 1.33 ns | sigma_buf_uv | 84.0 uV |
+| toff0, toff1, toff2 | 100.7 ps, 77.1 ps/V, 129 ps/V2 | ft_ratio | 0.00321 |
+| ped0, ped1, ped2 | 0.066 mV, 0.292 mV/V, -0.514 mV/V2 | kick | 0.158 |
 
 ## Long records
 
@@ -161,6 +162,6 @@ results, failures too, are written to doc/model-records.md.
 ## Planted fault
 
 tests/faults/hold_cap_doubled.patch repeats the hold capacitor's instance line in ls_core, a slip at
-the level above the fitted blocks. The block decks each place one ls_holdcap and do not see it. The
-chain's pedestal moves by up to -1.16 mV, and ped_err_mv read 1.163 mV in a development run of
-signoff's faults check on 2026-12-25, so model_agree fails. Run 7's faults check caught it too. A slip inside a fitted block would move the model with the chain.
+the level above the fitted blocks. The block decks each place one ls_holdcap and do not see it. In
+run 9's faults check ped_err_mv read 1.513 mV with the patch, so model_agree fails. A slip inside a
+fitted block would move the model with the chain.
