@@ -25,9 +25,11 @@ rstr_k str_k 0 100
 rtsw_k tsw_k 0 100
 xk vdd 0 rail_k clk_k pd_k out_k tline_k sen_k str_k tsw_k ls_core
 ctester_k tline_k 0 50p
+* the ADC's switch: 20/0.15 settles 2 pF through about 100 Ohm, well inside the 40 ns
 xsa_k out_k conn adc_k 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 xcadc_k1 adc_k 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 xcadc_k2 adc_k 0 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
+* the precharge switch: 10/0.15 brings 2 pF to the far end within the 43.5 ns of track
 xsp_k adc_k prech pre_k 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 vpre_k pres_k 0 PWL(0 0.6 402n 0.6 403n 0.2)
 rpre_k pres_k pre_k 50
@@ -61,6 +63,7 @@ vatt_c atts_c 0 0.4
 ratt_c atts_c att_c 50
 xsw_c att_c hold_c phim_c phid_c 0 ls_switch
 xch_c hold_c 0 ls_holdcap
+* the ADC's clock inverter: 8/4 drives the switch's gate with a sub-ns edge, like the chain's
 xinvp conn phim_c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 xinvn conn phim_c 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 

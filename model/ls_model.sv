@@ -43,7 +43,7 @@ module ls_model (
     real buf_tau_ns = 3.31;             // buffer lag at fb on a ramp, first order
     real buf_sr_rise_v_ns = 0.05122;    // buffer slew rate at fb, rising
     real buf_sr_fall_v_ns = 0.0811;     // and falling
-    real tau_out_ns = 2.42;             // RISO times out's load (1.2 kOhm, 2.02 pF), an estimate
+    real tau_out_ns = 2.32;             // RISO times out's load (1.15 kOhm, 2.02 pF), an estimate
     real t_wake_ns = 78.92;             // bias and buffer start-up after pd falls
     real rtg0_ohm = 421.0;              // test gate on-resistance at 0.4 V
     real rtg1_ohm_v = 594.0;            // its slope

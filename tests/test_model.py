@@ -406,15 +406,21 @@ endmodule
 """
 
 
-def test_model_test_mode(tmp_path):
-    (tmp_path / "test_mode.sv").write_text(TEST_MODE_BENCH)
-    (tmp_path / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in IDEAL.items()))
-    subprocess.run(["iverilog", "-g2012", "-o", "tm.vvp", "test_mode.sv",
+def run_model_bench(tmp_path, name, bench, params):
+    """Compile a small testbench with the model, run it on a parameter file, return its output."""
+    (tmp_path / f"{name}.sv").write_text(bench)
+    (tmp_path / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in params.items()))
+    subprocess.run(["iverilog", "-g2012", "-o", f"{name}.vvp", f"{name}.sv",
                     os.path.join(ROOT, "model", "ls_model.sv")], cwd=tmp_path, check=True)
-    proc = subprocess.run(["vvp", "-n", "tm.vvp", "+model_params=params.txt"], cwd=tmp_path,
+    proc = subprocess.run(["vvp", "-n", f"{name}.vvp", "+model_params=params.txt"], cwd=tmp_path,
                           check=True, capture_output=True, text=True)
+    return proc.stdout
+
+
+def test_model_test_mode(tmp_path):
+    stdout = run_model_bench(tmp_path, "test_mode", TEST_MODE_BENCH, IDEAL)
     lines = {line.split()[0]: [float(x) for x in line.split()[1::2]]
-             for line in proc.stdout.splitlines() if line and line.split()[0] in
+             for line in stdout.splitlines() if line and line.split()[0] in
              ("held", "tline_on", "tline_off", "pd_out", "woken_out")}
     # the sample taken when seq_track fell holds while the rail moves to 1.2 V (0.4 V + 1 mV)
     assert lines["held"][0] == pytest.approx(0.401, abs=2e-5)
@@ -453,13 +459,8 @@ def test_model_two_poles_known_answer(tmp_path, tau_fb, tau_out):
     # the residue's 1 mV step on hold reaches out through fb's lag and then RISO's pole; out is
     # read a quarter of a nanosecond after each tick
     params = dict(IDEAL, k_att=0.5, t_hold_ns=1.0, buf_tau_ns=tau_fb, tau_out_ns=tau_out)
-    (tmp_path / "two_pole.sv").write_text(TWO_POLE_BENCH)
-    (tmp_path / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in params.items()))
-    subprocess.run(["iverilog", "-g2012", "-o", "tp.vvp", "two_pole.sv",
-                    os.path.join(ROOT, "model", "ls_model.sv")], cwd=tmp_path, check=True)
-    proc = subprocess.run(["vvp", "-n", "tp.vvp", "+model_params=params.txt"], cwd=tmp_path,
-                          check=True, capture_output=True, text=True)
-    rows = [line.split()[1:] for line in proc.stdout.splitlines() if line.startswith("out ")]
+    stdout = run_model_bench(tmp_path, "two_pole", TWO_POLE_BENCH, params)
+    rows = [line.split()[1:] for line in stdout.splitlines() if line.startswith("out ")]
     assert len(rows) == 12
     for since, out in rows:
         t = float(since)
