@@ -49,7 +49,9 @@ netlists with the kit's junction areas and estimated wire loads); signoff's own 
 mixed netlist "the schematic". power, pd_current and the test-mode rows run on ls_top, with ls_seq
 as the kit's standard cells; every other transistor row runs on ls_core or on the block named. The
 model rows come from the real-number model, and the sequencer's rows from Icarus and the OpenROAD
-flow.
+flow. A second `.ci/run`, of commit da0ad6c (which adds reasons beside the kick bench's devices,
+sets the model's built-in tau_out_ns for 1.15 kOhm and shares one pytest helper), gave every figure
+the same in 33 min 0 s.
 
 | Row | Limit | tt (run 9) | Worst (run 9) | Source |
 |---|---|---|---|---|
